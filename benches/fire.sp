@@ -1,0 +1,51 @@
+YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
+* Pass 1 (threshold far below): VOUT's baseline, VREP, and the level of the
+* 1-pe pulse's maximum slope; dV = VREP - that level.
+* Pass 2: VTH = VREP - dV; OUT must pulse exactly once (row fire).
+* Pass 3: VTH = VREP - dv_fixed, the typical corner's dV written here, at
+* every corner: the threshold follows VREP, not an absolute level (D4).
+* OUT's pulses are counted by the bench's post (benches/post/fire.py, with
+* tools/yantor_meas.py) from the waveforms written here; the deck prints
+* the levels.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/rcg.sp
+.include ../ip/tia.sp
+.include ../ip/disc.sp
+.include ../ip/drv.sp
+.include ../ip/yantor.sp
+.include lib/sipm.sp
+.param vdd=1.8 npe=1 tpe=30n lser=10n dv=0.2
+.param npe2=0 tpe2=1 npe3=0 tpe3=2
+* the typical corner's dV (mV), from this bench at tt
+.csparam dv_fixed_mv=5.6
+vpd   PD   0 0
+vmask MASK 0 0
+.include lib/channel.sp
+
+.control
+set num_threads=1
+* ---- pass 1: levels -------------------------------------------------------
+tran 5p 80n
+meas tran vbase avg v(xdut.vout) from=15n to=29n
+meas tran vrep0 avg v(VREP) from=15n to=29n
+let dvo = deriv(v(xdut.vout))
+meas tran tms min_at dvo from=29.5n to=45n
+meas tran vlev find v(xdut.vout) at=tms
+let dvset = vrep0 - vlev
+let baseline_mv = vbase*1e3
+let vrep_mv = vrep0*1e3
+let dv_mv = dvset*1e3
+let vrep_offset_mv = (vrep0 - vbase)*1e3
+print baseline_mv vrep_mv dv_mv vrep_offset_mv
+* ---- pass 2: threshold at the maximum-slope level ----------------------------
+alter vdv dc = $&dvset
+tran 5p 80n
+wrdata fire_out.txt v(OUT) v(VDDD)
+* ---- pass 3: the typical corner's dV ----------------------------------------
+let dvfix = dv_fixed_mv*1e-3
+alter vdv dc = $&dvfix
+tran 5p 80n
+wrdata fire_out_fixed.txt v(OUT) v(VDDD)
+.endc
+.end

@@ -1,0 +1,24 @@
+* Bench harness of the YANTOR channel, included at the top level of a deck
+* (element lines, no subcircuit, so that probes read v(xdut.vout)).
+* The deck sets .param npe, tpe, lser, dv, npe2, tpe2, npe3, tpe3 (a second
+* and third pulse; npe2 = npe3 = 0 for none) and drives PD and MASK itself.
+*   supplies:  VDD (analog) and VDDD (driver, logic) at {vdd}
+*   detector:  Corsi SiPM, cathode at 28 V, anode through lser to the pad
+*              (1 pF, ESD diodes to both rails) and the 0 V probe vprobe
+*              into IN
+*   threshold: VTH = VREP - dV from the bench's own source (D4)
+*   load:      OUT into 0.5 pF
+vdd   VDD  0 {vdd}
+vddd  VDDD 0 {vdd}
+vk    K 0 28
+xsipm A K sipm npe={npe} tpe={tpe} npe2={npe2} tpe2={tpe2} npe3={npe3} tpe3={tpe3}
+lser  A PAD {max(lser, 1e-15)}
+cpad  PAD 0 1p
+* pad ESD: diodes to VSS and to VDD
+xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
+xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
+vprobe PAD IN dc 0 ac 0
+evth  vthx 0 VREP 0 1
+vdv   vthx VTH dc {dv}
+cout  OUT 0 0.5p
+xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor

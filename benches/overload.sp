@@ -1,0 +1,95 @@
+YANTOR overload: 1 pe, then 3.2 mA for 50 ns into the detector node
+* Run at 10 nH and at 0 nH. Each run: a 1-pe pulse at 30 ns gives the
+* amplitude A1 (baseline minus VOUT's minimum); the 3.2 mA, 50 ns rectangle
+* into the anode node (detector attached) ends at 250 ns; 150 ns later, at
+* 400 ns, VOUT's distance from its baseline before the rectangle, in % of
+* A1, is baseline_err_pct (the row: the worse of the two inductances).
+* thr_err_pct: the same for VOUT - VREP, the distance to the threshold's
+* reference (second review, case 1). in_dev_mv: IN's largest distance from
+* its rest value from the rectangle's start to 150 ns after its end (D6).
+* Then 100-pe and 1000-pe model pulses at 10 nH (D7): in_dev_100pe_mv and
+* the baseline error 150 ns after each pulse's 50 ns, in % of A1.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/rcg.sp
+.include ../ip/tia.sp
+.include ../ip/disc.sp
+.include ../ip/drv.sp
+.include ../ip/yantor.sp
+.include lib/sipm.sp
+.param vdd=1.8 npe=1 tpe=30n lser=10n dv=0.2
+.param npe2=0 tpe2=1 npe3=0 tpe3=2
+vpd   PD   0 0
+vmask MASK 0 0
+* the rectangle into the anode node (3.2 mA for 50 ns; off for the pe runs)
+.param irect=3.2m
+iov   0 A dc 0 pwl(0 0 200n 0 200.2n {irect} 250n {irect} 250.2n 0)
+.include lib/channel.sp
+
+.control
+set num_threads=1
+set err_worst = 0
+set thr_worst = 0
+set dev_worst = 0
+foreach lval 10e-9 1e-15
+  alter lser = $lval
+  tran 20p 420n
+  meas tran vb avg v(xdut.vout) from=20n to=29n
+  meas tran vmn min v(xdut.vout) from=30n to=80n
+  meas tran vb2 avg v(xdut.vout) from=180n to=199n
+  let dvr = v(xdut.vout) - v(VREP)
+  meas tran dt2 avg dvr from=180n to=199n
+  meas tran inb avg v(IN) from=180n to=199n
+  meas tran inmax max v(IN) from=200n to=400n
+  meas tran inmin min v(IN) from=200n to=400n
+  meas tran v400 find v(xdut.vout) at=400n
+  meas tran d400 find dvr at=400n
+  let a1 = vb - vmn
+  let err = 100*abs(v400 - vb2)/a1
+  let terr = 100*abs(d400 - dt2)/a1
+  let dev = 1e3*abs(inmax - inb)
+  if abs(inmin - inb) > abs(inmax - inb)
+    let dev = 1e3*abs(inmin - inb)
+  end
+  echo "L = $lval: A1 = $&a1 V, error 150 ns after = $&err %, threshold reference error = $&terr %, IN deviation = $&dev mV"
+  if err > $err_worst
+    set err_worst = "$&err"
+  end
+  if terr > $thr_worst
+    set thr_worst = "$&terr"
+  end
+  if dev > $dev_worst
+    set dev_worst = "$&dev"
+  end
+  let a1mv = a1*1e3
+  set a1_mv = "$&a1mv"
+  set a1_v = "$&a1"
+end
+* ---- 100 and 1000 pe at 10 nH, no rectangle -------------------------------
+alter lser = 10e-9
+alterparam irect = 0
+foreach n 100 1000
+  alterparam npe = $n
+  reset
+  alter lser = 10e-9
+  tran 20p 260n
+  meas tran vb avg v(xdut.vout) from=20n to=29n
+  meas tran inb avg v(IN) from=20n to=29n
+  meas tran inmax max v(IN) from=30n to=230n
+  meas tran v230 find v(xdut.vout) at=230n
+  let dev = 1e3*(inmax - inb)
+  let err = 100*abs(v230 - vb)/$a1_v
+  echo "$n pe: IN rise = $&dev mV, error 150 ns after the first 50 ns = $&err %"
+  set dev_$n = "$&dev"
+  set err_$n = "$&err"
+end
+echo "baseline_err_pct = $err_worst"
+echo "thr_err_pct = $thr_worst"
+echo "in_dev_mv = $dev_worst"
+echo "a1_mv = $a1_mv"
+echo "in_dev_100pe_mv = $dev_100"
+echo "err_100pe_pct = $err_100"
+echo "in_dev_1000pe_mv = $dev_1000"
+echo "err_1000pe_pct = $err_1000"
+.endc
+.end

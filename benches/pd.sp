@@ -1,0 +1,37 @@
+YANTOR pd: supply current in power-down, both supplies, CLK running
+* The sequencer (co-simulated, rtl/seq.sv) holds the channel in power-down:
+* RST_N high, EN low, the 40 MHz clock running, so that the logic's clock
+* gating is exercised (D5). The supply currents of VDD and VDDD are taken
+* from a transient (not an operating point), averaged over 2 us after 3 us.
+* The co-simulated logic draws no current in ngspice: its sleep current
+* joins this bench with the flow's gate-level netlist (a later issue).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/rcg.sp
+.include ../ip/tia.sp
+.include ../ip/disc.sp
+.include ../ip/drv.sp
+.include ../ip/yantor.sp
+.include lib/sipm.sp
+.include lib/seq_cosim.sp
+.param vdd=1.8 npe=0 tpe=30n lser=10n dv=0.02
+.param npe2=0 tpe2=1 npe3=0 tpe3=2
+vclk  CLK   0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
+vrst  RST_N 0 pwl(0 0 40n 0 40.1n {vdd})
+ven   EN    0 0
+xseq  CLK RST_N EN PD MASK READY seqcosim
+.include lib/channel.sp
+
+.control
+set num_threads=1
+tran 1n 5u
+meas tran ia avg i(vdd) from=3u to=5u
+meas tran id avg i(vddd) from=3u to=5u
+meas tran pdmin min v(PD) from=1u to=5u
+let idd_a_ua = -ia*1e6
+let idd_d_ua = -id*1e6
+let idd_ua = idd_a_ua + idd_d_ua
+let pd_low_v = pdmin
+print idd_a_ua idd_d_ua idd_ua pd_low_v
+.endc
+.end

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Post of the wake bench: ready_us, bias_err_pct, tcross_shift_ps and
+false_edges from wake_wave.txt (time and EN, READY, OUT, supply current, PD,
+MASK), written by benches/wake.sp in $SIGNOFF_DIR (or the folder given as
+the first argument). Photon times and windows are the deck's. Prints
+`name = number` lines; exits non-zero when an event is missing."""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
+import yantor_meas as ym  # noqa: E402
+
+T_EN = 300e-9       # EN's rise in the deck
+T_PH1 = 1960e-9     # photon across READY (masked)
+T_PH2 = 2000e-9     # photon at READY
+T_PH3 = 5500e-9     # settled photon
+END = (5575e-9, 5600e-9)
+
+
+def main():
+    d = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(d, "wake_wave.txt")
+    try:
+        a = ym.read_wrdata(path)
+        if a.shape[1] < 12:
+            raise ym.MeasError(f"{path}: expected six vectors, found {a.shape[1] // 2}")
+        t = a[:, 0]
+        en, ready, out, isup = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+        vdd = float(np.max(en))
+        half = 0.5 * vdd
+        t_en = ym.crossing_time(t, en, half, "rising")
+        t_rdy = ym.crossing_time(t, ready, half, "rising")
+        # supply current: 25 ns before READY, and at the end of the run
+        i_rdy = ym.baseline(t, isup, t_rdy - 25e-9, t_rdy)
+        i_end = ym.baseline(t, isup, *END)
+        # OUT edges: every rise after READY must follow a photon after READY
+        rises = []
+        above = out >= half
+        for k in np.nonzero(~above[:-1] & above[1:])[0]:
+            rises.append(t[k] + (half - out[k]) * (t[k + 1] - t[k]) / (out[k + 1] - out[k]))
+        expected = [tp for tp in (T_PH2, T_PH3) if tp > t_rdy]
+        # a rise counts for a photon if it comes within 20 ns after it
+        explained = []
+        for tp in expected:
+            hit = [r for r in rises if tp <= r <= tp + 20e-9]
+            if not hit:
+                raise ym.MeasError(f"{path}: no OUT pulse for the photon at {tp * 1e9:g} ns")
+            explained.append(hit[0])
+        false_edges = len(rises) - len(explained)
+        if T_PH2 <= t_rdy:
+            raise ym.MeasError(f"{path}: READY at {t_rdy * 1e9:g} ns, after the photon meant to follow it")
+        d_rdy = explained[0] - T_PH2
+        d_set = explained[-1] - T_PH3
+        lines = [
+            ym._fmt("ready_us", (t_rdy - t_en) * 1e6),
+            ym._fmt("bias_err_pct", 100.0 * abs(i_rdy - i_end) / abs(i_end)),
+            ym._fmt("tcross_shift_ps", abs(d_rdy - d_set) * 1e12),
+            ym._fmt("false_edges", float(false_edges)),
+            ym._fmt("tcross_ready_ns", d_rdy * 1e9),
+            ym._fmt("tcross_settled_ns", d_set * 1e9),
+            ym._fmt("t_ready_ns", t_rdy * 1e9),
+            ym._fmt("isup_ma", i_end * 1e3),
+        ]
+    except ym.MeasError as exc:
+        print(f"wake post: error: {exc}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

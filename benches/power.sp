@@ -1,0 +1,29 @@
+YANTOR power: supply power enabled and idle, both supplies, from a transient
+* PD low, MASK low, no photon; the supply current of VDD and VDDD averaged
+* over 1 us after 4 us of settling. active_mw is the row's figure.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/rcg.sp
+.include ../ip/tia.sp
+.include ../ip/disc.sp
+.include ../ip/drv.sp
+.include ../ip/yantor.sp
+.include lib/sipm.sp
+.param vdd=1.8 npe=0 tpe=30n lser=10n dv=0.02
+.param npe2=0 tpe2=1 npe3=0 tpe3=2
+vpd   PD   0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vmask MASK 0 0
+.include lib/channel.sp
+
+.control
+set num_threads=1
+tran 2n 5u
+meas tran ia avg i(vdd) from=4u to=5u
+meas tran id avg i(vddd) from=4u to=5u
+let idd_a_ua = -ia*1e6
+let idd_d_ua = -id*1e6
+meas tran vv avg v(VDD) from=4u to=5u
+let active_mw = -(ia + id)*vv*1e3
+print idd_a_ua idd_d_ua active_mw
+.endc
+.end

@@ -1,0 +1,12 @@
+* yantor: analog top of the YANTOR SiPM timing channel.
+* bias -> rcg (regulated common-gate input) -> tia (mirror, R_L, VREP)
+*      -> disc (preamplifier, inverter) -> drv (release latch, driver).
+* The sequencer (rtl/seq.sv) drives PD and MASK from the bench.
+* VTH comes from the bench as VREP - dV (D4).
+.subckt yantor VDD VDDD VSS IN VTH VREP PD MASK OUT
+xbias VDD VSS PD vbn vbp vbc vref vbl bias
+xrcg  VDD VSS PD IN iout vbn vbp vbc vref irep rcg
+xtia  VDD VSS PD iout vout VREP vbn vbp vbc vbl irep tia
+xdisc VDD VSS PD vout VTH vbn vbp hit disc
+xdrv  VDDD VSS MASK hit OUT drv
+.ends yantor

@@ -1,0 +1,168 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures name the
+deck and corner that showed them (ngspice, schematic netlists).
+
+## Regulated common-gate input (rcg)
+
+1. **First-stage gain of 2.5 in the first two-stage amplifier.** A low-Vt PMOS
+   pair with its sources at 0.93 V over standard-Vt NMOS loads at 0.82 V left
+   the pair 0.19 V of Vsd, in triode (tt, open-loop deck). Fix: low-Vt diode
+   loads, so X and Y sit near 0.6 V.
+2. **The M1-gate clamp loaded the second stage.** The clamp device carried
+   11 uA at rest, a 0.25 mS load on G that cut the second stage's gain to 4
+   (tt). Fix: a larger margin from the replica stack (MR1 at 1/15 of M1's
+   density) and a smaller clamp; it now carries about 1 uA.
+3. **A Miller two-stage amplifier gave 99 ps of jitter.** Above 30 MHz the
+   Miller capacitor and nulling resistor left the amplifier a gain of about
+   1.5 up to 1 GHz (the feed-forward plateau gm_pair/gm5); the second stage
+   then behaved as a diode at M1's gate, and its own noise and the load
+   mirror's reached M1: 1.49 mV rms at VOUT (jitter deck, tt, ideal bias).
+   Fix: a symmetrical current-mirror OTA whose only high-impedance node is
+   M1's gate, with the compensation capacitor to ground; the gain falls as
+   1/f past its unity gain and the output devices' noise meets C_G. Noise fell
+   to 0.86 mV rms.
+4. **The class-AB sense device saturated.** MF, M1/20 fed 10 uA, was meant to
+   rest in triode; at its small Vds it carried only 10 uA (M1's 2.3 uA/um
+   comes with 0.8 V of Vds and the short channel's DIBL), so its drain F sat
+   0.16 V above IN and the low-Vt sink idled at 115 uA (tt). Fix: MF 16 times
+   wider.
+5. **The class-AB sink turned on too slowly.** 10 uA charged the sink's gate;
+   the 3.2 mA rectangle lifted IN by 0.45 V before the sink took over
+   (overload deck, tt). Fix: 50 uA. IN still rises about 0.22 V and rings;
+   the overload row is open (`signoff/pending`).
+6. **A low-Vt sink on F idled at 84 uA at ff -40 C.** F rests a few mV above
+   IN, and a low-Vt device at 0.35 V of Vgs conducts at fast, cold silicon.
+   Fix: a standard-Vt follower puts the sink's gate a threshold below F.
+7. **VBP-fed branches in triode at ss -40 C.** VBP sits at 0.22 V there
+   (VDD - VBP = 1.4 V), so a VBP source whose drain sits above 1.4 V loses
+   its current: the clamp's replica stack (1.56 V) carried 3 uA of its
+   10 uA. Fix: a wider, lower-Vgs MR2.
+8. **Rin(10 MHz) of 27 ohm at tt with 5.4 pF at M1's gate** (rin deck): the
+   amplifier's unity gain was 31 MHz. Fix: 3.6 pF, unity gain 42 MHz, phase
+   margin 53 degrees at tt (stab deck).
+
+## Transimpedance stage and baseline (tia)
+
+9. **Replica ratios off by 4 to 12%.** A device drawn as nf = 20 fingers and
+   a replica drawn as one finger of the same width differ in the kit's models
+   (12% at 3 um fingers; 4% in the PMOS mirror). Fix: the matched devices are
+   separate identical instances, and each replica device is one of them.
+10. **A 240 um I_SUB halved the slope.** Its drain put VOUT's pole near
+    150 MHz (transimpedance deck, tt). Fix: twenty 3.4/1 devices.
+11. **A low-density I_SUB was the largest noise source,** and a degenerated
+    one in its place slowed VOUT (the same capacitance). Fix: moderate
+    inversion, twenty small devices.
+12. **The baseline spread 0.26-0.55 V over the corners**, against D13's
+    0.35 V: K I_B R_L of a constant-gm bias moves about 2:1 with mobility and
+    the resistor corner, and the difference K I_B - I_SUB moves as much.
+    Fix: a servo sets I_SUB's gate so that the 1/10 replica's output equals
+    VBL = 0.8 VREF; the baseline is now 0.25-0.30 V at the five corners.
+13. **The first VBL divider loaded VREF** (0.35 V fell to 0.30 V). Fix: VBL
+    is a tap of the bias block's own divider.
+14. **The replica's sink saw 1.2 V of Vds against M1's sink's 0.35 V** (11%
+    more current), and a cascode gated from the replica's mirror left it in
+    triode at ss -40 C. Fix: the replica's input branch moved into the rcg as
+    a dummy input branch: two fingers of the I_B sink under a low-Vt cascode
+    gated from MR1's node, whose source sits at IN's level at every corner
+    (second review, case 1).
+15. **K 12% high at ff 125 C.** The low-voltage cascode's input branch has
+    only the mirror's Vsg (0.54 V there) for the mirror device and the
+    cascode; the input cascode went into triode while the output one did not.
+    Fix: cascodes three times wider (lower Vdsat), the output cascode at the
+    input's density, and the replica at 1/10 scale so that its devices run at
+    the main mirror's density. VREP now follows VOUT's baseline within
+    -8 to +14 mV over the corners (open, `signoff/pending`).
+16. **I_SUB in triode under a 0.21 V baseline** cut the transimpedance.
+    Fix: VBL = 0.8 VREF, a 0.28 V baseline.
+17. **VREF settled in 0.5 us.** The rcg's 5.4 pF filter on VREF charged
+    through the bias divider's 75 kohm. Fix: a 38 kohm divider and a 1.8 pF
+    filter: 100 ns (D3).
+
+## Bias (bias)
+
+18. **VBP took 1.8-2.6 us to settle to 0.1%**: 8 pF slewing 1.2-1.4 V at
+    10 uA. Fix: one-shot boosts armed by PD, switched off by a detector
+    against a 0.7 reference.
+19. **The boost oscillated and VBN never settled**: the detector-to-reference
+    ratio, set with unequal widths and lengths, came near 1 at some corners.
+    Fix: the ratio set by width only, at L = 2, aiming at 0.7, with a
+    one-shot latch.
+20. **The one-shot's enable node floated above VDD**, held by capacitance
+    only. Fix: static inverters; after the trip the detector holds its input
+    at a rail.
+21. **VREF moved 30 mV on one mismatch sample**: the diode under the
+    divider carried 2.6 of its 10 uA. Fix: a higher-impedance divider then;
+    the divider has since been lowered again (item 17) with four units
+    feeding the diode.
+22. **The startup bench's supply current drifted 2.7 uA for 40 us after a
+    ramp** while no node moved: ringing of the trapezoidal rule. Fix:
+    `.option method=gear` in that bench.
+23. **VBN took 0.36 us to reach 1% after a 10 ns ramp at ss -40 C**: the
+    ramp coupled the start-up device's gate to 0.38 V. Fix: a 2/0.5
+    start-up device and boost switches.
+24. **VBP reached only 0.84 V within a 200 ns PD pulse at ss -40 C** (a
+    1/0.5 pull-up on 8 pF). Fix: a 4/0.5 pull-up.
+25. **VBC from two stacked low-Vt diodes spread 0.50-1.38 V below VDD**, and
+    left the tia's mirror or cascode in triode at the extremes. Fix: a
+    replica of the mirror's device over a resistor.
+
+## Discriminator and driver (disc, drv)
+
+31. **The plan's offset estimate was low.** 3 um2 per pair device gives
+    about 8.9 mV of pair sigma with the kit's pfet_01v8_lvt mismatch
+    (10.9 mV um a device), not 3 mV. Fix: 30 um2 a device (2.8 mV), input
+    capacitance still 82 fF or less.
+32. **A first topology with diode loads, mirrors and an inverter output** had
+    +-5 mV of systematic offset over the corners and 3.5-4 ns of delay (low
+    gain; the resting overdrive pushed high-impedance nodes to the rails).
+    Fix: a folded cascode.
+33. **Low-Vt PMOS diode loads with a x4 mirror after the fold** added 3.4 mV
+    of offset; standard-Vt diodes reached 1.27-1.45 V of Vsg at ss -40 C and
+    put the cascodes and sinks in triode. Fix: resistor loads, which have no
+    threshold mismatch.
+34. **Fold sinks near triode**: with the fold nodes at 0.25 V their
+    gate-drain capacitance grew to 80 fF, the slowest node. Fix: the pair's
+    body at VDD and the fold nodes near 0.33 V.
+35. **The hysteresis switch on a fold node** coupled HIT's edge back against
+    the hysteresis, and the output chattered at ff -40 C. Fix: the switch on
+    the source side of the hysteresis sink.
+36. **A lowered inverter threshold fired HIT at rest** at ff 125 C (-4.8 mV
+    offset). Fix: a third stage matched to the second stage's mirror
+    (systematic offset 0.4 mV or less).
+37. **A power-down clamp on the second stage's output** turned on its pair
+    and drew 160 uA in power-down. Fix: a PMOS holding the next node high.
+38. **Minimum-length PMOS devices leak**: about 0.2 uA/um at ff, 1.98 V,
+    125 C at L = 0.15, which put the discriminator at 0.52 uA in power-down.
+    Fix: L = 0.2 (1 nA/um) in both blocks.
+39. **A standard-Vt pass switch on the bias line was too weak at ss -40 C**
+    (0.85 V of drive with body effect): wake-up took 1.43 us and HIT rose
+    falsely. Fix: a low-Vt switch, W = 2 (wake-up 118-153 ns).
+40. **The offset bench's expected-to-fail measure printed an error**, which
+    voids a sign-off run, and a +-10 mV ramp missed a +12 mV sample of an
+    earlier design. Fix: a minimum measurement for HIT falling, and a
+    +-25 mV ramp.
+
+## Sequencer and co-simulation
+
+26. **d_cosim holds its outputs at 0 through the operating point**, so with
+    active-high outputs PD and MASK started low (the channel powered and
+    unmasked for 150 ps). Fix: PD and MASK leave the Verilog shell active
+    low and are inverted back in the co-simulation subcircuit.
+27. **A dac_bridge with out_low above out_high steps without its ramp** (48
+    ps of skew against READY). Fix: 1 ps digital inverters and buffers, then
+    ordinary dac_bridges.
+28. **A reset held low from time 0 gives the RTL no edge**, so the outputs
+    stayed unknown until the first clock. Fix: a 1 ps reset pulse in the
+    co-simulation shell.
+
+## Measurement code (tools)
+
+29. **A boxcar average followed by differences gave a slope 9% high** on the
+    noisy ramp: the derivative of a moving average is the difference of two
+    single samples. Fix: a least-squares line over the window.
+30. **The first pulse test of the slope failed** (60.9 against 71.5 mV/ns):
+    the double-exponential test pulse has a kink at its onset, where its
+    steepest slope sits, which 5-45 ps samples cannot resolve. The code was
+    right and the input case wrong: the case became a double-pole rise with
+    zero initial slope; the analytic reference and the 1% tolerance stayed.
