@@ -13,7 +13,7 @@ RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl test estimate check clean
+.PHONY: all rtl pydeps test estimate check clean
 
 all: rtl
 
@@ -25,12 +25,17 @@ $(COSIM_VVP): $(COSIM_SRC) $(RTL_SRC)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s seq_cosim -o $@ $(COSIM_SRC) $(RTL_SRC)
 
-test:
+# Python packages the tools and tests import (numpy, pytest), installed only
+# when missing
+pydeps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+test: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the rin and jitter benches at tt, run by ngspice in
 # build/estimate/ (the decks carry the typical corner's models), then read.
-estimate: rtl
+estimate: rtl pydeps
 	@mkdir -p build/estimate/rin build/estimate/jitter
 	cd build/estimate/rin && ngspice -b ../../../benches/rin.sp > run.log 2>&1
 	cd build/estimate/jitter && ngspice -b ../../../benches/jitter.sp > run.log 2>&1
@@ -40,7 +45,7 @@ estimate: rtl
 # configuration in signoff/ (not the included limits files). Only a last
 # line of SIGNOFF PASS is signed off.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: rtl
+check: rtl pydeps
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending (figures not met, parts not built) ----"
 	@cat signoff/pending

@@ -23,7 +23,7 @@ vmask MASK 0 0
 
 .control
 set num_threads=1
-tran 5p 60n
+tran 20p 60n
 wrdata jitter_tran.txt v(xdut.vout)
 noise v(xdut.vout) vprobe dec 40 1e4 1e10
 setplot noise1

@@ -6,28 +6,28 @@
 * holds IN at the filtered VREF: Zin ~ 1/((gm1 + gmb1) + gm1 A(s)).
 *
 * Amplifier: a PMOS-input symmetrical (current-mirror) OTA. The pair's
-* diode loads are low-impedance nodes; their currents are mirrored, B = 1/2,
+* diode loads are low-impedance nodes; their currents are mirrored, B = 1,
 * into G, the only high-impedance node, which carries the compensation
 * capacitor C_G to ground. So A(s) falls as 1/f above its dominant pole and
 * has no gain left near 1 GHz; the noise currents of the output devices
 * meet C_G, not a diode, at the 100-500 MHz of the leading edge. (A Miller
 * two-stage was tried first: its gain stayed near 1.5 up to 1 GHz and its
 * second stage's noise reached M1's gate; see the failure notes.)
-* Loop: the amplifier is the dominant pole (unity gain near 50 MHz at tt);
+* Loop: the amplifier is the dominant pole (unity gain near 40 MHz at tt);
 * the input node, (gm1 + G_det)/(2 pi C_IN) with C_IN ~ 25 pF of detector,
 * pad and pair, is the second pole at about 70 MHz (D2).
 *
-* Overload: the sense device MF, a 1/20 copy of M1 with its gate on G, is
-* fed 10 uA, half of what it would carry at G's operating point, so at rest
-* it sits in triode with its drain F a few mV above IN and the large low-Vt
-* sink MAB (gate FS, a follower's level below F) is off. When a large input current pulls G down (M1 off)
-* or lifts IN, MF's current falls below 10 uA, F rises and MAB takes the
-* excess: a class-AB sink driven by the regulation amplifier (D6, D7). M1's
-* gate is clamped by MCL about 150 mV under its operating point, so that the
-* amplifier never saturates and G comes back quickly.
-* Power-down: IN and the amplifier's nodes are pulled to their off rails, G
-* to VDD;
-* the tail and the current sources are off through VBP (at VDD in
+* Overload: the sense device MF (160/0.15, gate on M1's gate) is fed 50 uA,
+* far less than it would carry at G's operating point, so at rest it sits in
+* triode with its drain F a few mV above IN, and the large low-Vt sink MAB,
+* whose gate FS a standard-Vt follower holds a threshold below F, is off.
+* When a large input current pulls G down (M1 off) or lifts IN, MF's current
+* falls below 50 uA, F and FS rise and MAB takes the excess: a class-AB sink
+* driven by the regulation amplifier (D6, D7). M1's gate is clamped by MCL
+* about 150 mV under its operating point, so that the amplifier never
+* saturates and G comes back quickly.
+* Power-down: IN and the amplifier's nodes are pulled to their off rails and
+* G to VDD; the tail and the current sources are off through VBP (at VDD in
 * power-down); the clamp sits behind a standard-Vt header that is off (D12).
 *
 * Ports: VDD VSS PD IN IOUT VBN VBP VBC VREF IREP (VBC is not used here;
@@ -79,16 +79,19 @@ xmp2 x vreff cs VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30
 * near 0.93 V) keeps 0.3 V; L = 1 keeps their noise a fraction of the pair's
 xmn3 y y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 nf=10
 xmn4 x x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 nf=10
-* output: B = 1/2. IN up -> X current up -> MN5 pulls G down; Y current
-* down -> MN6, MP7, MP8 pull G up less: both lower G, so M1 takes less
-xmn5 g  x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=5
-xmn6 pd7 y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=45 l=1 nf=5
+* output: B = 1. IN up -> X current up -> MN5 pulls G down; Y current
+* down -> MN6, MP7, MP8 pull G up less: both lower G, so M1 takes less.
+* B = 1 with twice C_G keeps the unity gain and halves the output devices'
+* noise at G against B = 1/2 (their noise current grows as sqrt(B), C_G as
+* B): jitter 48.9 -> 44.3 ps at tt for 350 uA more (failure notes)
+xmn5 g  x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 nf=10
+xmn6 pd7 y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=1 nf=10
 * turn-round mirror, standard Vt (G at most 1.1 V leaves it 0.5 V at 1.62 V)
-xmp7 pd7 pd7 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-xmp8 g   pd7 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-* compensation: C_G to ground; unity gain B gm_pair / (2 pi C_G) near
-* 50 MHz at tt
-xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xmp7 pd7 pd7 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
+xmp8 g   pd7 VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
+* compensation: C_G (7.3 pF) to ground; unity gain B gm_pair / (2 pi C_G)
+* near 40 MHz at tt
+xcg g VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * ---- M1 gate clamp ---------------------------------------------------------
 * replica stack from 10 uA of VBP: MR1 is M1 at 1/15 of its density, so

@@ -75,7 +75,7 @@ xmcb VOUT VBC b VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=15
 
 * ---- DC subtraction and load --------------------------------------------
 * I_SUB, about 130 uA at tt: twenty separate 3.4/1 devices on the servo's
-* gate line (filtered, 86 ns); small W keeps VOUT's capacitance low (a
+* gate line; small W keeps VOUT's capacitance low (a
 * 240 um I_SUB put the output pole near 150 MHz); the replica's two 3.4/1
 * devices are the same instance, so the 1/10 ratio holds
 xmsub1 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
@@ -98,8 +98,10 @@ xmsub17 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
 xmsub18 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
 xmsub19 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
 xmsub20 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
-xrsub vsub vsubf VSS sky130_fd_pr__res_high_po w=0.69 l=32
-xcsub vsubf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* the servo's dominant pole: 3.6 pF straight at its output (an RC filter
+* after the output added a second pole inside the loop and made the servo
+* ring for 1 us at every wake-up)
+xcsub vsubf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 * R_L = 2.1 k: the servo holds K I1 - I_SUB near 133 uA, a 0.28 V baseline;
 * a 1-pe peak of 15 uA into the rcg gives about 16 mV
 xrl VOUT VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.1
@@ -142,10 +144,10 @@ xct vtgt VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * sits near 1 MHz, settling well inside the wake-up budget
 xmst vst VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2
 xmsp1 sd1 vru  vst VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-xmsp2 vsub vtgt vst VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xmsp2 vsubf vtgt vst VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xmsn1 sd1 sd1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
-xmsn2 vsub sd1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xmsn2 vsubf sd1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 
 * ---- power-down --------------------------------------------------------------
-xpd_s vsub PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpd_s vsubf PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends tia

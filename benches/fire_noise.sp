@@ -1,0 +1,60 @@
+YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
+* Second review, case 2: without hysteresis, noise on the slow trailing edge
+* could cross the threshold again and give one photon two OUT pulses.
+* Pass 1 (threshold far, to 80.7 ns; run ends off the 2 ns grid): VOUT's baseline and VREP; the level of
+* maximum slope of a 1-pe pulse at 31.3 ns sets dV = VREP - level.
+* Pass 2: the same photon, then ten 1-pe photons (10 nH) every 100 ns from
+* 101.3 ns (off the noise source's 2 ns grid); the threshold
+* VTH = VREP - dV carries seeded Gaussian noise (ngspice trrandom, a new
+* value every 2 ns, 1.0 mV rms: about VOUT - VTH's integrated noise at the
+* typical corner, jitter bench), so the discriminator sees the signal and a
+* noise of that size and bandwidth. The post (benches/post/fire_noise.py)
+* counts OUT's pulses in each photon's 100 ns window: extra_pulses (more
+* than one in a window) and missed (none).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../ip/bias.sp
+.include ../ip/rcg.sp
+.include ../ip/tia.sp
+.include ../ip/disc.sp
+.include ../ip/drv.sp
+.include ../ip/yantor.sp
+.include lib/sipm.sp
+.param vdd=1.8 npe=1 tpe=31.3n lser=10n dv=0.2
+.param npe2=0 tpe2=1 npe3=0 tpe3=2
+.param sigma=1.0m ntrain=1
+vpd   PD   0 0
+vmask MASK 0 0
+* the threshold source with its noise in series: VTH = VREP - dV - n(t)
+evth  vthx 0 VREP 0 1
+vnz   vthx vthn dc 0 trrandom(2 2n 0 {sigma})
+vdv   vthn VTH dc {dv}
+vdd   VDD  0 {vdd}
+vddd  VDDD 0 {vdd}
+vk    K 0 28
+xsipm A K sipm npe={npe} tpe={tpe} npe2=0 tpe2=1 npe3=0 tpe3=2 ntr={ntrain} ttr=101.3n ptr=100n
+lser  A PAD {lser}
+cpad  PAD 0 1p
+xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
+xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
+vprobe PAD IN dc 0 ac 0
+cout  OUT 0 0.5p
+xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
+
+.control
+set num_threads=1
+* ---- pass 1: the level of maximum slope of one photon at 30 ns ------------
+tran 5p 80.7n
+meas tran vbase avg v(xdut.vout) from=15n to=31n
+meas tran vrep0 avg v(VREP) from=15n to=31n
+let dvo = deriv(v(xdut.vout))
+meas tran tms min_at dvo from=31.3n to=45n
+meas tran vlev find v(xdut.vout) at=tms
+let dvset = vrep0 - vlev
+let dv_mv = dvset*1e3
+print dv_mv
+* ---- pass 2: ten photons, noise on the threshold ----------------------------
+alter vdv dc = $&dvset
+tran 10p 1100.7n
+wrdata fire_noise_out.txt v(OUT) v(VDDD)
+.endc
+.end
