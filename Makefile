@@ -37,8 +37,8 @@ test: pydeps
 # build/estimate/ (the decks carry the typical corner's models), then read.
 estimate: rtl pydeps
 	@mkdir -p build/estimate/rin build/estimate/jitter
-	cd build/estimate/rin && ngspice -b ../../../benches/rin.sp > run.log 2>&1
-	cd build/estimate/jitter && ngspice -b ../../../benches/jitter.sp > run.log 2>&1
+	cd build/estimate/rin && SPICE_USERINIT_DIR=$(CURDIR)/tools/spiceinit ngspice -b ../../../benches/rin.sp > run.log 2>&1
+	cd build/estimate/jitter && SPICE_USERINIT_DIR=$(CURDIR)/tools/spiceinit ngspice -b ../../../benches/jitter.sp > run.log 2>&1
 	$(PYTHON) tools/estimate.py build/estimate
 
 # The README's test command: unit tests, then signoff run, whole, on each

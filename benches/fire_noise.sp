@@ -6,7 +6,8 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 * Pass 2: the same photon, then ten 1-pe photons (10 nH) every 100 ns from
 * 101.3 ns (off the noise source's 2 ns grid); the threshold
 * VTH = VREP - dV carries seeded Gaussian noise (ngspice trrandom, a new
-* value every 2 ns, 1.0 mV rms: about VOUT - VTH's integrated noise at the
+* value every 2 ns smoothed by 0.3 ns, 1.0 mV rms: about VOUT - VTH's
+* integrated noise at the
 * typical corner, jitter bench), so the discriminator sees the signal and a
 * noise of that size and bandwidth. The post (benches/post/fire_noise.py)
 * counts OUT's pulses in each photon's 100 ns window: extra_pulses (more
@@ -24,9 +25,15 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 .param sigma=1.0m ntrain=1
 vpd   PD   0 0
 vmask MASK 0 0
-* the threshold source with its noise in series: VTH = VREP - dV - n(t)
+* the threshold source with its noise in series: VTH = VREP - dV - n(t);
+* n(t) is the seeded Gaussian sequence smoothed by a 0.3 ns RC, so that its
+* steps have no infinite slope (they coupled into VOUT through the
+* discriminator's input and spoiled pass 1's search for the steepest point)
 evth  vthx 0 VREP 0 1
-vnz   vthx vthn dc 0 trrandom(2 2n 0 {sigma})
+vnz   nz0 0 dc 0 trrandom(2 2n 0 {sigma})
+rnz   nz0 nz1 1k
+cnz   nz1 0 0.3p
+enz   vthx vthn nz1 0 1
 vdv   vthn VTH dc {dv}
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}

@@ -3,6 +3,8 @@ YANTOR pd: supply current in power-down, both supplies, CLK running
 * RST_N high, EN low, the 40 MHz clock running, so that the logic's clock
 * gating is exercised (D5). The supply currents of VDD and VDDD are taken
 * from a transient (not an operating point), averaged over 2 us after 3 us.
+* (A 1 ns print step stalled ngspice at ss -40 C with the co-simulated
+* clock; 0.5 ns runs in seconds.)
 * The co-simulated logic draws no current in ngspice: its sleep current
 * joins this bench with the flow's gate-level netlist (a later issue).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -24,7 +26,7 @@ xseq  CLK RST_N EN PD MASK READY seqcosim
 
 .control
 set num_threads=1
-tran 1n 5u
+tran 0.5n 5u
 meas tran ia avg i(vdd) from=3u to=5u
 meas tran id avg i(vddd) from=3u to=5u
 meas tran pdmin min v(PD) from=1u to=5u

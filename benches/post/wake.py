@@ -3,7 +3,9 @@
 false_edges from wake_wave.txt (time and EN, READY, OUT, supply current, PD,
 MASK), written by benches/wake.sp in $SIGNOFF_DIR (or the folder given as
 the first argument). Photon times and windows are the deck's. Prints
-`name = number` lines; exits non-zero when an event is missing."""
+`name = number` lines; exits non-zero when EN's or READY's edge is missing.
+When a photon gives no OUT pulse, fired_at_ready or fired_settled is 0 and
+tcross_shift_ps is not printed, so its row shows no value."""
 import os
 import sys
 
@@ -36,34 +38,39 @@ def main():
         # supply current: 25 ns before READY, and at the end of the run
         i_rdy = ym.baseline(t, isup, t_rdy - 25e-9, t_rdy)
         i_end = ym.baseline(t, isup, *END)
-        # OUT edges: every rise after READY must follow a photon after READY
+        lines = [
+            ym._fmt("ready_us", (t_rdy - t_en) * 1e6),
+            ym._fmt("bias_err_pct", 100.0 * abs(i_rdy - i_end) / abs(i_end)),
+            ym._fmt("t_ready_ns", t_rdy * 1e9),
+            ym._fmt("isup_ma", i_end * 1e3),
+        ]
+        if T_PH2 <= t_rdy:
+            raise ym.MeasError(f"{path}: READY at {t_rdy * 1e9:g} ns, after the photon meant to follow it")
+        # OUT's rises; a rise counts for a photon if it comes within 20 ns
+        # after it; every other rise after MASK's release is a false edge
         rises = []
         above = out >= half
         for k in np.nonzero(~above[:-1] & above[1:])[0]:
             rises.append(t[k] + (half - out[k]) * (t[k + 1] - t[k]) / (out[k + 1] - out[k]))
-        expected = [tp for tp in (T_PH2, T_PH3) if tp > t_rdy]
-        # a rise counts for a photon if it comes within 20 ns after it
-        explained = []
-        for tp in expected:
+        found = {}
+        for tp in (T_PH2, T_PH3):
             hit = [r for r in rises if tp <= r <= tp + 20e-9]
-            if not hit:
-                raise ym.MeasError(f"{path}: no OUT pulse for the photon at {tp * 1e9:g} ns")
-            explained.append(hit[0])
-        false_edges = len(rises) - len(explained)
-        if T_PH2 <= t_rdy:
-            raise ym.MeasError(f"{path}: READY at {t_rdy * 1e9:g} ns, after the photon meant to follow it")
-        d_rdy = explained[0] - T_PH2
-        d_set = explained[-1] - T_PH3
-        lines = [
-            ym._fmt("ready_us", (t_rdy - t_en) * 1e6),
-            ym._fmt("bias_err_pct", 100.0 * abs(i_rdy - i_end) / abs(i_end)),
-            ym._fmt("tcross_shift_ps", abs(d_rdy - d_set) * 1e12),
-            ym._fmt("false_edges", float(false_edges)),
-            ym._fmt("tcross_ready_ns", d_rdy * 1e9),
-            ym._fmt("tcross_settled_ns", d_set * 1e9),
-            ym._fmt("t_ready_ns", t_rdy * 1e9),
-            ym._fmt("isup_ma", i_end * 1e3),
-        ]
+            if hit:
+                found[tp] = hit[0]
+        lines.append(ym._fmt("false_edges", float(len(rises) - len(found))))
+        lines.append(ym._fmt("fired_at_ready", float(T_PH2 in found)))
+        lines.append(ym._fmt("fired_settled", float(T_PH3 in found)))
+        # the crossing-time shift needs both photons to have fired; where
+        # one did not, no figure is printed and the row shows no value
+        if T_PH2 in found and T_PH3 in found:
+            d_rdy = found[T_PH2] - T_PH2
+            d_set = found[T_PH3] - T_PH3
+            lines += [ym._fmt("tcross_shift_ps", abs(d_rdy - d_set) * 1e12),
+                      ym._fmt("tcross_ready_ns", d_rdy * 1e9),
+                      ym._fmt("tcross_settled_ns", d_set * 1e9)]
+        else:
+            print("wake post: a photon gave no OUT pulse (fired_at_ready, fired_settled); "
+                  "no tcross_shift_ps", file=sys.stderr)
     except ym.MeasError as exc:
         print(f"wake post: error: {exc}", file=sys.stderr)
         return 1

@@ -41,6 +41,20 @@ deck and corner that showed them (ngspice, schematic netlists).
 8. **Rin(10 MHz) of 27 ohm at tt with 5.4 pF at M1's gate** (rin deck): the
    amplifier's unity gain was 31 MHz. Fix: 3.6 pF, unity gain 42 MHz, phase
    margin 53 degrees at tt (stab deck).
+8a. **Jitter 49 ps at tt and 62-67 ps at the hot corners with the OTA at
+   B = 1/2** (jitter bench, signoff sim, all corners): the OTA's output
+   devices were the largest noise sources (MN5 and MN6, 23-26% of the output
+   noise power at every corner), then M1 (7-11%). Their noise current meets
+   C_G at M1's gate: it grows as sqrt(B) while C_G, for the same unity gain,
+   grows as B. Fix (attempt 2 on the jitter row): B = 1 and C_G 7.3 pF, 350 uA
+   more: 44.3 ps at tt (from 48.9). The supply rises to about 2.5 mA at tt,
+   under the 3.0 mA that the architecture allows once recorded attempts
+   show 2.2 mA short. The hot corners still miss (open, `signoff/pending`).
+8b. **Wake-up: the class-AB sink fought the loop for 0.5 us.** In
+   power-down G was pulled to VSS; at wake-up MF started off, F and FS rose
+   and the sink held IN near 0 V while M1 ran at 2.4 mA (tt). Fix: G is
+   pulled to VDD in power-down (M1 has no current path then), so MF starts
+   on and the sink off; IN reaches VREF 0.4 us after PD falls.
 
 ## Transimpedance stage and baseline (tia)
 
@@ -75,6 +89,15 @@ deck and corner that showed them (ngspice, schematic netlists).
     -8 to +14 mV over the corners (open, `signoff/pending`).
 16. **I_SUB in triode under a 0.21 V baseline** cut the transimpedance.
     Fix: VBL = 0.8 VREF, a 0.28 V baseline.
+16a. **The baseline servo rang for 1 us at every wake-up**: an RC filter
+    after the servo OTA's output put a second pole inside its loop, and
+    VOUT and VREP swung 0.2 V until 1.4 us after PD fell (tt). Fix: the
+    servo's capacitor straight at its output, the only pole; VOUT - VREP is
+    within about 1 mV of its final value 1.5 us after PD falls. A long,
+    narrow servo pair with a larger tail (to slew faster at a low unity
+    gain) was worse: VOUT drifted for 3 us. The remaining slow part is the
+    bias lines' settling into their large filter capacitors; the wake_tcross
+    row is open (`signoff/pending`).
 17. **VREF settled in 0.5 us.** The rcg's 5.4 pF filter on VREF charged
     through the bias divider's 75 kohm. Fix: a 38 kohm divider and a 1.8 pF
     filter: 100 ns (D3).
@@ -155,6 +178,18 @@ deck and corner that showed them (ngspice, schematic netlists).
 28. **A reset held low from time 0 gives the RTL no edge**, so the outputs
     stayed unknown until the first clock. Fix: a 1 ps reset pulse in the
     co-simulation shell.
+
+## Benches
+
+40a. **The jitter bench hung under sign-off.** With ngspice's HSPICE
+    compatibility (`ngbehavior=hsa`, which sign-off sets for SKY130), the
+    noise deck's sparse solver and a 5 ps step took more than 10 minutes for
+    a 60 ns transient; without it, 13 s. Fix: a 20 ps step (6 s); the slope
+    is unchanged to 1%.
+40b. **Simulations stopped with "timestep too small" on the 2 ns grid of
+    the seeded noise source** (trrandom) when a photon's 1 ps edge or the
+    end of the run fell on one of its steps. Fix: photons at 31.3 ns and
+    101.3 ns + k 100 ns, and runs that end off the grid.
 
 ## Measurement code (tools)
 
