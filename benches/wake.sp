@@ -11,7 +11,10 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 * ready_us (EN rise to READY rise), bias_err_pct (the channel's supply
 * current averaged over the 25 ns before READY, against its average over
 * 5575-5600 ns), tcross_shift_ps (photon-to-OUT delay at READY against
-* settled) and false_edges (OUT rises that no photon after READY explains).
+* settled; tcross_shift_cmp_ps beside it times VOUT - VREP through the
+* settled pulse's maximum-slope level, without the discriminator) and
+* false_edges (OUT rises that no photon after READY explains); the
+* photon-to-OUT delays are printed beside them.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
@@ -35,6 +38,7 @@ xseq  CLK RST_N EN PD MASK READY seqcosim
 set num_threads=1
 tran 50p 5600n
 let isup = -(i(vdd) + i(vddd))
-wrdata wake_wave.txt v(EN) v(READY) v(OUT) isup v(PD) v(MASK)
+let dcmp = v(xdut.vout) - v(VREP)
+wrdata wake_wave.txt v(EN) v(READY) v(OUT) isup v(PD) v(MASK) v(xdut.vout) dcmp
 .endc
 .end

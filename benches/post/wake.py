@@ -4,8 +4,11 @@ false_edges from wake_wave.txt (time and EN, READY, OUT, supply current, PD,
 MASK), written by benches/wake.sp in $SIGNOFF_DIR (or the folder given as
 the first argument). Photon times and windows are the deck's. Prints
 `name = number` lines; exits non-zero when EN's or READY's edge is missing.
-When a photon gives no OUT pulse, fired_at_ready or fired_settled is 0 and
-tcross_shift_ps is not printed, so its row shows no value."""
+tcross_shift_ps (the row) is the photon-to-OUT delay at READY against
+settled; when a photon gives no OUT pulse, fired_at_ready or fired_settled
+is 0 and tcross_shift_ps is not printed. tcross_shift_cmp_ps, beside it,
+times VOUT - VREP's crossing of the settled pulse's maximum-slope level, so
+it needs no OUT pulse (it leaves out the discriminator's own delay)."""
 import os
 import sys
 
@@ -27,10 +30,11 @@ def main():
     path = os.path.join(d, "wake_wave.txt")
     try:
         a = ym.read_wrdata(path)
-        if a.shape[1] < 12:
-            raise ym.MeasError(f"{path}: expected six vectors, found {a.shape[1] // 2}")
+        if a.shape[1] < 16:
+            raise ym.MeasError(f"{path}: expected eight vectors, found {a.shape[1] // 2}")
         t = a[:, 0]
         en, ready, out, isup = a[:, 1], a[:, 3], a[:, 5], a[:, 7]
+        dcmp = a[:, 15]          # VOUT - VREP: the comparator's input, less dV
         vdd = float(np.max(en))
         half = 0.5 * vdd
         t_en = ym.crossing_time(t, en, half, "rising")
@@ -60,17 +64,26 @@ def main():
         lines.append(ym._fmt("false_edges", float(len(rises) - len(found))))
         lines.append(ym._fmt("fired_at_ready", float(T_PH2 in found)))
         lines.append(ym._fmt("fired_settled", float(T_PH3 in found)))
-        # the crossing-time shift needs both photons to have fired; where
-        # one did not, no figure is printed and the row shows no value
+        # crossing-time shift: VOUT - VREP through one level, the settled
+        # photon's maximum-slope level; it carries the baseline's and the
+        # threshold reference's settling, not the discriminator's delay
+        keep = (t >= T_PH3 - 80e-9) & (t <= T_PH3 + 60e-9)
+        ms = ym.max_slope(t[keep], dcmp[keep], "falling", (T_PH3 - 60e-9, T_PH3 - 2e-9),
+                          1e-12, 0.0)
+        level = ms["level"]
+        tc_rdy = ym.crossing_time(t, dcmp, level, "falling", T_PH2)
+        tc_set = ym.crossing_time(t, dcmp, level, "falling", T_PH3)
+        lines += [ym._fmt("tcross_shift_cmp_ps", abs((tc_rdy - T_PH2) - (tc_set - T_PH3)) * 1e12),
+                  ym._fmt("cmp_level_mv", level * 1e3)]
+        # the row's figure: photon-to-OUT delay at READY against settled;
+        # where a photon gave no OUT pulse it is not printed (no value)
         if T_PH2 in found and T_PH3 in found:
-            d_rdy = found[T_PH2] - T_PH2
-            d_set = found[T_PH3] - T_PH3
+            d_rdy, d_set = found[T_PH2] - T_PH2, found[T_PH3] - T_PH3
             lines += [ym._fmt("tcross_shift_ps", abs(d_rdy - d_set) * 1e12),
-                      ym._fmt("tcross_ready_ns", d_rdy * 1e9),
-                      ym._fmt("tcross_settled_ns", d_set * 1e9)]
+                      ym._fmt("out_delay_ready_ns", d_rdy * 1e9),
+                      ym._fmt("out_delay_settled_ns", d_set * 1e9)]
         else:
-            print("wake post: a photon gave no OUT pulse (fired_at_ready, fired_settled); "
-                  "no tcross_shift_ps", file=sys.stderr)
+            print("wake post: a photon gave no OUT pulse: no tcross_shift_ps", file=sys.stderr)
     except ym.MeasError as exc:
         print(f"wake post: error: {exc}", file=sys.stderr)
         return 1
