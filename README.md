@@ -40,10 +40,49 @@ the baseline (design review D4).
 
 All figures are from ngspice on the schematic netlists (nothing is drawn
 yet), from `signoff run signoff/yantor.toml` as CI runs it (see "Run" at the
-foot of the table); "worst" is the worst of the five corners of the locked
-limits (tt 1.8 V 27 C; ss 1.62 V -40/125 C; ff 1.98 V -40/125 C).
+foot of the table), at the five corners of the locked limits (tt 1.8 V
+27 C; ss 1.62 V -40/125 C; ff 1.98 V -40/125 C); the offset row is the sigma
+of 30 fixed-seed mismatch samples at each corner.
 
-RESULTS_TABLE
+| row | limit | unit | tt | ss -40 C | ss 125 C | ff -40 C | ff 125 C |
+|---|---|---|---|---|---|---|---|
+| fire | = 1 | pulses | 1 | 1 | 1 | 1 | 1 |
+| rin | <= 25 | ohm | 19.6 | 25.7 | 33.0 | 12.9 | 25.0 |
+| rin_stretch | <= 15 (stretch) | ohm | 19.6 | 25.7 | 33.0 | 12.9 | 25.0 |
+| jitter | <= 50 | ps | 44.9 | 34.7 | 60.2 | 37.3 | 65.9 |
+| jitter_stretch | <= 30 (stretch) | ps | 44.9 | 34.7 | 60.2 | 37.3 | 65.9 |
+| overload | <= 5 | % | 2.69 | 4.07 | 12.1 | 6.41 | 7.74 |
+| stability | >= 45 | deg | 49.8 | 53.8 | 55.4 | 45.9 | 59.5 |
+| startup | >= 1 | flag | 1 | 1 | 1 | 1 | 1 |
+| offset | <= 5 (sigma, 30 samples) | mV | 2.50 | 2.48 | 2.58 | 2.41 | 2.58 |
+| wake_time | <= 2 | us | 1.66 | 1.66 | 1.66 | 1.66 | 1.66 |
+| wake_bias | <= 1 | % | 0.76 | 2.51 | 1.99 | 0.32 | 0.26 |
+| wake_tcross | <= 50 | ps | 167 | no value (no OUT pulse at READY) | 767 | no value (no OUT pulse at READY) | no value (no OUT pulse at READY) |
+| pd_current | <= 5 | uA | 1.0e-03 | 1.2e-04 | 0.04 | 3.9e-04 | 0.91 |
+| active_power | <= 8 (tt only) | mW | 4.47 | - | - | - | - |
+| fire_fixed_dv | = 1 (own row, D4) | pulses | 1 | 0 | 1 | 1 | 0 |
+| fire_noise | = 0 (own row, case 2) | pulses | 1 | no value (ngspice stops) | 2 | 0 | 4 |
+| fire_noise_missed | = 0 (own row, case 2) | photons | 0 | no value (ngspice stops) | 0 | 0 | 0 |
+| overload_threshold | <= 5 (own row, case 1) | % | 12.6 | 5.28 | 3.59 | 9.66 | 30.8 |
+| wake_false_edges | = 0 (own row, D9) | edges | 0 | 1 | 0 | 0 | 0 |
+
+Met at every corner: fire, stability, startup, offset, wake_time, pd_current,
+active_power (tt). Not met, each with its cause in `signoff/pending`: rin
+(ss -40 C, ss 125 C), jitter (ss 125 C, ff 125 C), overload (ss 125 C,
+ff -40 C, ff 125 C), wake_bias (ss -40 C, ss 125 C), wake_tcross (every
+corner), and the project's own rows fire_fixed_dv, fire_noise,
+fire_noise_missed, overload_threshold and wake_false_edges. The stretch
+rows are printed and gate nothing. Not built yet: model_tcross and the six
+seq_ rows.
+
+Run: `bash .ci/run` on a clean clone of this project, 2026-12-21 (the
+commit before this table was written in), `signoff run
+signoff/yantor.toml`, verdict SIGNOFF OPEN; its table is
+`build/signoff/yantor/spec/table.md`. The typical corner's estimate from
+`make estimate` at the same commit: Rin(10 MHz) 19.6 ohm, |Zin(300 MHz)|
+127 ohm, slope 21.0 mV/ns, output noise 944 uV rms (VOUT - VTH, 10 kHz-
+10 GHz), jitter 44.9 ps rms.
+
 
 ## Set-up and use
 
@@ -57,8 +96,8 @@ make check        # the tests: pytest, then `signoff run` on each configuration 
 ```
 
 `make check` is the test command that CI (`.ci/run`) calls after installing
-what the project uses. CI's whole run took CI_TIME on this machine
-(8 cores).
+what the project uses. CI's whole run took 17 minutes on this machine (8 cores), most of it
+the startup bench (about 11 minutes a corner, in parallel).
 
 **signoff** is a tool this project needs: it is the project's sign-off
 (`signoff help`). It runs the benches at the five corners, with a fixed-seed

@@ -189,7 +189,23 @@ deck and corner that showed them (ngspice, schematic netlists).
 40b. **Simulations stopped with "timestep too small" on the 2 ns grid of
     the seeded noise source** (trrandom) when a photon's 1 ps edge or the
     end of the run fell on one of its steps. Fix: photons at 31.3 ns and
-    101.3 ns + k 100 ns, and runs that end off the grid.
+    101.3 ns + k 100 ns, and runs that end off the grid. At ss -40 C the
+    first photon's 1 ps edge still stops ngspice (open, `signoff/pending`).
+40c. **fire_noise's threshold came out 6-14 mV deep** (against fire's 5.9 mV
+    at tt): the noise source's instantaneous steps coupled into VOUT
+    through the discriminator's input, and the search for the steepest
+    point of VOUT found a step. Fix: the seeded sequence smoothed by a
+    0.3 ns RC; dV is then 5.88 mV at tt, as in the fire bench. With 1 mV rms
+    of noise the discriminator still gives one photon a second pulse at tt
+    and more at the hot corners (second review, case 2, open).
+40d. **The wake bench lost every figure at three corners** when the photon
+    at READY gave no OUT pulse (its post stopped with an error). Fix: the
+    post prints ready_us, bias_err_pct and false_edges whatever the photons
+    did, and leaves out only tcross_shift_ps where a photon did not fire;
+    tcross_shift_cmp_ps, from VOUT - VREP, is printed beside it.
+40e. **The pd bench stalled at ss -40 C** (more than 30 minutes, killed):
+    with the co-simulated clock and a 1 ns print step ngspice crawled; with
+    0.5 ns the same 5 us takes seconds. Fix: 0.5 ns.
 
 ## Measurement code (tools)
 
