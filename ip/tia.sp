@@ -138,10 +138,11 @@ xcrf VREP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * target: VBL = 0.8 VREF from the bias block's divider, filtered here
 xrt1 VBL vtgt VSS sky130_fd_pr__res_high_po w=0.69 l=32
 xct vtgt VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* OTA: one VBP unit (10 uA) into a low-Vt PMOS pair (inputs near 0.2 V);
-* vru on the diode side, so vsub rises when vru rises and more I_SUB pulls
-* vru back down; the loop's unity gain, gm_ota x (gm_sub R_L20) / C_sub,
-* sits near 1 MHz, settling well inside the wake-up budget
+* OTA: one VBP unit (10 uA) into a low-Vt PMOS pair (inputs near 0.28 V);
+* vru on the diode side, so vsubf rises when vru rises and more I_SUB pulls
+* vru back down; the loop's unity gain, gm_ota (gm_sub 10 R_L) / C_sub, is
+* a few MHz by hand (not simulated on its own; the wake bench shows the
+* settling)
 xmst vst VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2
 xmsp1 sd1 vru  vst VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xmsp2 vsubf vtgt vst VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1
