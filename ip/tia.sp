@@ -74,7 +74,7 @@ xmpb10 b IIN vm VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
 xmcb VOUT VBC b VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=15
 
 * ---- DC subtraction and load --------------------------------------------
-* I_SUB, about 130 uA at tt: twenty separate 3.4/1 devices on the servo's
+* I_SUB, about 100 uA at tt: twenty separate 3.4/1 devices on the servo's
 * gate line; small W keeps VOUT's capacitance low (a
 * 240 um I_SUB put the output pole near 150 MHz); the replica's two 3.4/1
 * devices are the same instance, so the 1/10 ratio holds
@@ -102,7 +102,7 @@ xmsub20 VOUT vsubf VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=1
 * after the output added a second pole inside the loop and made the servo
 * ring for 1 us at every wake-up)
 xcsub vsubf VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
-* R_L = 2.1 k: the servo holds K I1 - I_SUB near 133 uA, a 0.28 V baseline;
+* R_L = 2.1 k: the servo holds K I1 - I_SUB near 130 uA, a 0.27-0.28 V baseline;
 * a 1-pe peak of 15 uA into the rcg gives about 16 mV
 xrl VOUT VSS VSS sky130_fd_pr__res_high_po w=1.41 l=8.1
 
