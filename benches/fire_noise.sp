@@ -22,6 +22,9 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 .include lib/sipm.sp
 .param vdd=1.8 npe=1 tpe=31.3n lser=10n dv=0.2
 .param npe2=0 tpe2=1 npe3=0 tpe3=2
+* gear integration: with the trapezoidal rule ngspice stopped ("timestep too
+* small") at the first photon's 1 ps edge at ss -40 C
+.option method=gear
 .param sigma=1.0m ntrain=1
 vpd   PD   0 0
 vmask MASK 0 0
