@@ -61,8 +61,8 @@ of 30 fixed-seed mismatch samples at each corner.
 | pd_current | <= 5 | uA | 1.0e-03 | 1.2e-04 | 0.04 | 3.9e-04 | 0.91 |
 | active_power | <= 8 (tt only) | mW | 4.47 | - | - | - | - |
 | fire_fixed_dv | = 1 (own row, D4) | pulses | 1 | 0 | 1 | 1 | 0 |
-| fire_noise | = 0 (own row, case 2) | pulses | 1 | no value (ngspice stops) | 2 | 0 | 4 |
-| fire_noise_missed | = 0 (own row, case 2) | photons | 0 | no value (ngspice stops) | 0 | 0 | 0 |
+| fire_noise | = 0 (own row, case 2) | pulses | 0 | 1 | 1 | 0 | 0 |
+| fire_noise_missed | = 0 (own row, case 2) | photons | 0 | 0 | 0 | 0 | 0 |
 | overload_threshold | <= 5 (own row, case 1) | % | 12.6 | 5.28 | 3.59 | 9.66 | 30.8 |
 | wake_false_edges | = 0 (own row, D9) | edges | 0 | 1 | 0 | 0 | 0 |
 
@@ -70,8 +70,9 @@ Met at every corner: fire, stability, startup, offset, wake_time, pd_current,
 active_power (tt). Not met, each with its cause in `signoff/pending`: rin
 (ss -40 C, ss 125 C), jitter (ss 125 C, ff 125 C), overload (ss 125 C,
 ff -40 C, ff 125 C), wake_bias (ss -40 C, ss 125 C), wake_tcross (every
-corner), and the project's own rows fire_fixed_dv, fire_noise,
-fire_noise_missed, overload_threshold and wake_false_edges. The stretch
+corner), and the project's own rows fire_fixed_dv, fire_noise (ss -40 C,
+ss 125 C), overload_threshold and wake_false_edges (ss -40 C); the project's
+row fire_noise_missed is met. The stretch
 rows are printed and gate nothing. Not built yet: model_tcross and the six
 seq_ rows.
 
@@ -96,8 +97,8 @@ make check        # the tests: pytest, then `signoff run` on each configuration 
 ```
 
 `make check` is the test command that CI (`.ci/run`) calls after installing
-what the project uses. CI's whole run took 17 minutes on this machine (8 cores), most of it
-the startup bench (about 11 minutes a corner, in parallel).
+what the project uses. CI's whole run took 12 minutes on this machine (8 cores), most of it
+the startup bench (about 8-11 minutes a corner, in parallel).
 
 **signoff** is a tool this project needs: it is the project's sign-off
 (`signoff help`). It runs the benches at the five corners, with a fixed-seed

@@ -190,7 +190,8 @@ deck and corner that showed them (ngspice, schematic netlists).
     the seeded noise source** (trrandom) when a photon's 1 ps edge or the
     end of the run fell on one of its steps. Fix: photons at 31.3 ns and
     101.3 ns + k 100 ns, and runs that end off the grid. At ss -40 C the
-    first photon's 1 ps edge still stops ngspice (open, `signoff/pending`).
+    first photon's 1 ps edge still stopped ngspice; the bench now uses gear
+    integration, with which that run completes.
 40c. **fire_noise's threshold came out 6-14 mV deep** (against fire's 5.9 mV
     at tt): the noise source's instantaneous steps coupled into VOUT
     through the discriminator's input, and the search for the steepest

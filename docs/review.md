@@ -22,7 +22,7 @@ run named at the foot of this page; "tt" is the typical corner (1.8 V,
 | D12: low-Vt devices leak in power-down | standard-Vt headers and switches in every VDD-VSS path; `pd` at ff 125 C, 1.98 V | closed: 0.91 uA at ff 125 C (limit 5 uA, analog budget 3 uA) |
 | D13: VOUT's baseline between the two preamplifier windows | I_SUB and a baseline servo (the replica held at 0.8 VREF); `fire` prints `baseline_mv` | closed: baseline 251-288 mV over the five corners (at or below 350 mV) |
 | second review, case 1: the threshold's reference droops after an overload | VREP from a dummy input branch (no signal) in the rcg; `overload` prints `thr_err_pct` (row `overload_threshold`, the project's own) | open: VOUT - VREP is 12.6% of A1 off 150 ns after the pulse at tt, 3.6-30.8% over the corners (limit 5%) |
-| second review, case 2: noise on the trailing edge gives extra pulses | about 1 mV of hysteresis in `disc` after HIT rises; `fire_noise`: ten photons with 1 mV rms of seeded noise at the discriminator (rows `fire_noise`, `fire_noise_missed`) | open: 1 extra pulse at tt, 2 at ss 125 C, 4 at ff 125 C, 0 at ff -40 C; no value at ss -40 C (ngspice stops); no photon missed |
+| second review, case 2: noise on the trailing edge gives extra pulses | about 1 mV of hysteresis in `disc` after HIT rises; `fire_noise`: ten photons with 1 mV rms of seeded noise at the discriminator (rows `fire_noise`, `fire_noise_missed`) | open: 1 extra pulse at ss -40 C and at ss 125 C, 0 at tt and the fast corners; no photon missed at any corner |
 
 Run: the figures above come from `signoff run signoff/yantor.toml` (schematic
 netlists, all five corners, 30 mismatch samples for the offset row) on a
