@@ -197,8 +197,8 @@ deck and corner that showed them (ngspice, schematic netlists).
     through the discriminator's input, and the search for the steepest
     point of VOUT found a step. Fix: the seeded sequence smoothed by a
     0.3 ns RC; dV is then 5.88 mV at tt, as in the fire bench. With 1 mV rms
-    of noise the discriminator still gives one photon a second pulse at tt
-    and more at the hot corners (second review, case 2, open).
+    of noise the discriminator still gives one photon a second pulse at
+    ss -40 C and at ss 125 C (second review, case 2, open).
 40d. **The wake bench lost every figure at three corners** when the photon
     at READY gave no OUT pulse (its post stopped with an error). Fix: the
     post prints ready_us, bias_err_pct and false_edges whatever the photons
