@@ -1,0 +1,635 @@
+#!/usr/bin/env python3
+"""YANTOR drawn core: the rcg (regulated common-gate current buffer) and the
+tia (transimpedance stage) as two leaf cells, drawn with klayout.db.
+
+    $PYTHON_EXE layout/core.py build/layout          writes rcg.gds, tia.gds
+
+Every layer number comes from the kit's KLayout layer properties
+($PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp), by name. Device
+geometry (contact sizes, enclosures, the poly resistor's head and the MIM's
+contact grid) follows the kit's own Magic device generators, and is checked by
+the kit's KLayout DRC deck and by Magic through `signoff run signoff/core.toml
+--only drawn`.
+
+Layout style, the same for both cells:
+- MOS devices are drawn as units of a few fingers in rows. Each unit is its
+  own diffusion; its gates are joined by a poly bar under the diffusion, and
+  every source/drain strip has a first-metal strap that runs up to a
+  horizontal second-metal track of its net above the row. Gate bars run down
+  to tracks below the row. Matched devices share a row, interleaved with a
+  common centroid, with a dummy unit (all terminals on the row's rail, so that
+  LVS drops it) at each end. Each row sits in its own guard ring: a p+ tap
+  ring on VSS for nfet rows, an n+ tap ring in the n-well on VDD for pfet rows.
+- Tracks end on vertical third-metal spines in a channel on the right; ports
+  are labelled on their spines. VSS's spine is the rightmost, and the MIM
+  capacitors' common bottom plate (third metal, VSS) joins it; their top
+  plates (fourth metal) reach their spines by fourth-metal straps.
+- No router: rows, unit order, track order and cap placement are explicit
+  below, and the device table holds every size so that it can follow the
+  netlists (the script stops if a row does not use a device's fingers
+  exactly).
+"""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+# =============================================================================
+# Device tables. One entry per schematic instance:
+#   name: (type, W per finger, L, fingers, drain, gate, source)
+# type: nfet, nfet_lvt, pfet, pfet_lvt (bodies: nfets VSS, pfets VDD);
+# W total = W per finger x fingers, as in the netlist's w (nf = fingers).
+# Separate instances of one size that are wired in parallel (the tia's mirror
+# devices) are one entry here: LVS merges parallel devices.
+# Resistors: name: ("res", w, l, a, b); MIM: name: ("mim", w, l, m, top).
+# =============================================================================
+RCG_PORTS = ["VDD", "VSS", "PD", "IN", "IOUT", "VBN", "VBP", "VBC", "VREF"]
+RCG = {
+    # power-down complement and the clamp's header
+    "xpdi_p": ("pfet", 1.0, 0.15, 1, "pdb", "PD", "VDD"),
+    "xpdi_n": ("nfet", 0.5, 0.15, 1, "pdb", "PD", "VSS"),
+    "xhdr":   ("pfet", 10.0, 0.15, 4, "vdda", "PD", "VDD"),
+    # input branch (M1's gate is g: the loop-break probe vlb is 0 V)
+    "xm1":    ("nfet_lvt", 10.0, 0.15, 20, "IOUT", "g", "IN"),
+    "xmb":    ("nfet", 11.25, 2.0, 20, "IN", "vbnf", "VSS"),
+    "xmbc":   ("nfet", 5.0, 2.0, 6, "IN", "vbnf", "VSS"),
+    # regulation amplifier
+    "xmt":    ("pfet", 10.0, 2.0, 35, "cs", "VBP", "VDD"),
+    "xmp1":   ("pfet_lvt", 10.0, 0.35, 30, "y", "IN", "cs"),
+    "xmp2":   ("pfet_lvt", 10.0, 0.35, 30, "x", "vreff", "cs"),
+    "xmn3":   ("nfet_lvt", 9.0, 1.0, 10, "y", "y", "VSS"),
+    "xmn4":   ("nfet_lvt", 9.0, 1.0, 10, "x", "x", "VSS"),
+    "xmn5":   ("nfet_lvt", 9.0, 1.0, 10, "g", "x", "VSS"),
+    "xmn6":   ("nfet_lvt", 9.0, 1.0, 10, "pd7", "y", "VSS"),
+    "xmp7":   ("pfet", 10.0, 1.0, 8, "pd7", "pd7", "VDD"),
+    "xmp8":   ("pfet", 10.0, 1.0, 8, "g", "pd7", "VDD"),
+    # M1 gate clamp
+    "xmpcl":  ("pfet", 5.0, 2.0, 1, "vcl", "VBP", "VDD"),
+    "xmr2":   ("nfet_lvt", 8.0, 0.5, 8, "vcl", "vcl", "nr"),
+    "xmr1":   ("nfet_lvt", 10.0, 0.15, 6, "nr", "nr", "IN"),
+    "xmcl":   ("nfet_lvt", 8.0, 0.5, 4, "vdda", "vcl", "g"),
+    # class-AB sink
+    "xmfs":   ("pfet", 5.0, 2.0, 5, "f", "VBP", "VDD"),
+    "xmf":    ("nfet_lvt", 10.0, 0.15, 16, "f", "g", "IN"),
+    "xmfo":   ("nfet", 10.0, 0.15, 2, "vdda", "f", "fs"),
+    "xmfos":  ("nfet", 5.0, 2.0, 2, "fs", "vbnf", "VSS"),
+    "xmab":   ("nfet_lvt", 10.0, 0.15, 40, "IN", "fs", "VSS"),
+    # power-down
+    "xpd_in": ("nfet", 2.0, 0.15, 1, "IN", "PD", "VSS"),
+    "xpd_g":  ("pfet", 2.0, 0.15, 1, "g", "pdb", "VDD"),
+    "xpd_x":  ("nfet", 1.0, 0.15, 1, "x", "PD", "VSS"),
+    "xpd_y":  ("nfet", 1.0, 0.15, 1, "y", "PD", "VSS"),
+    "xpd_f":  ("nfet", 1.0, 0.15, 1, "f", "PD", "VSS"),
+    "xpd_fs": ("nfet", 1.0, 0.15, 1, "fs", "PD", "VSS"),
+    "xpd_cl": ("nfet", 1.0, 0.15, 1, "vcl", "PD", "VSS"),
+    "xpd_7":  ("pfet", 1.0, 0.15, 1, "pd7", "pdb", "VDD"),
+    # filters and compensation
+    "xrref":  ("res", 0.69, 32.0, "VREF", "vreff"),
+    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
+    "xcref":  ("mim", 30.0, 30.0, 1, "vreff"),
+    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf"),
+    "xcg":    ("mim", 30.0, 30.0, 4, "g"),
+}
+
+# Rows of the rcg, bottom to top. Each row: (rail, [units]); a unit is
+# (device, fingers) or ("DUM", fingers, W, L) for a dummy. Matched groups:
+# M1 and MF (ratio 5:4) A B A B A B A B A; the pair ABBA x3; the pair's loads
+# and their mirror outputs (n3 n4 n5 n6) ABCD DCBA; the turn-round mirror
+# ABBA; MR2 and MCL around MR1.
+RCG_ROWS = [
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
+             ("xmfos", 2), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
+             ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 2, 10.0, 0.15), ("xmab", 10), ("xmab", 10),
+             ("xmab", 10), ("xmab", 10), ("DUM", 2, 10.0, 0.15)]),
+    ("VSS", [("DUM", 2, 10.0, 0.15), ("xm1", 4), ("xmf", 4), ("xm1", 4),
+             ("xmf", 4), ("xm1", 4), ("xmf", 4), ("xm1", 4), ("xmf", 4),
+             ("xm1", 4), ("DUM", 2, 10.0, 0.15),
+             ("xmr1", 6), ("DUM", 2, 10.0, 0.15)]),
+    ("VSS", [("DUM", 1, 9.0, 1.0), ("xmn3", 5), ("xmn4", 5), ("xmn5", 5),
+             ("xmn6", 5), ("xmn6", 5), ("xmn5", 5), ("xmn4", 5), ("xmn3", 5),
+             ("DUM", 1, 9.0, 1.0),
+             ("DUM", 1, 8.0, 0.5), ("xmcl", 2), ("xmr2", 8), ("xmcl", 2),
+             ("DUM", 1, 8.0, 0.5)]),
+    ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
+             ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2)]),
+    ("VDD", [("DUM", 2, 10.0, 0.35), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5),
+             ("xmp1", 5), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
+             ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
+             ("DUM", 2, 10.0, 0.35)]),
+    ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 35), ("DUM", 1, 10.0, 2.0)]),
+    ("VDD", [("DUM", 1, 10.0, 1.0), ("xmp7", 4), ("xmp8", 4), ("xmp8", 4),
+             ("xmp7", 4), ("DUM", 1, 10.0, 1.0),
+             ("xhdr", 4), ("xmfs", 5), ("xmpcl", 1),
+             ("xpdi_p", 1), ("xpd_g", 1), ("xpd_7", 1)]),
+]
+# Poly resistors: rows of them side by side, a dummy at each end; MIM grid, rows of
+# (device, count) left to right, bottom row first.
+RCG_RES = [["DUM", "xrref", "xrbn", "DUM"]]
+RCG_MIM = [[("xcg", 4)], [("xcbn", 3), ("xcref", 1)]]
+
+TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBN", "VBP", "VBC",
+             "VBL", "IREP"]
+TIA = {
+    "xhdr":   ("pfet", 10.0, 0.15, 10, "vm", "PD", "VDD"),
+    "xpdi_p": ("pfet", 1.0, 0.15, 1, "pdb", "PD", "VDD"),
+    "xpdi_n": ("nfet", 0.5, 0.15, 1, "pdb", "PD", "VSS"),
+    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
+    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf"),
+    # main mirror: twenty input and ten output devices 5/0.5 (xmpa*, xmpb*)
+    "xmpa":   ("pfet_lvt", 5.0, 0.5, 20, "a", "IIN", "vm"),
+    "xmca":   ("pfet_lvt", 10.0, 0.35, 30, "IIN", "VBC", "a"),
+    "xmpb":   ("pfet_lvt", 5.0, 0.5, 10, "b", "IIN", "vm"),
+    "xmcb":   ("pfet_lvt", 10.0, 0.35, 15, "VOUT", "VBC", "b"),
+    # I_SUB: twenty 3.4/1 devices on the servo's line (xmsub*)
+    "xmsub":  ("nfet", 3.4, 1.0, 20, "VOUT", "vsubf", "VSS"),
+    "xcsub":  ("mim", 30.0, 30.0, 2, "vsubf"),
+    "xrl":    ("res", 1.41, 8.1, "VOUT", "VSS"),
+    "xpd_s":  ("nfet", 1.0, 0.15, 1, "vsubf", "PD", "VSS"),
+}
+TIA_ROWS = [
+    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsub", 10),
+             ("DUM", 2, 3.4, 1.0), ("xpdi_n", 1), ("xpd_s", 1)]),
+    ("VDD", [("DUM", 2, 5.0, 0.5), ("xmpa", 5), ("xmpb", 5), ("xmpa", 5),
+             ("xmpa", 5), ("xmpb", 5), ("xmpa", 5), ("DUM", 2, 5.0, 0.5)]),
+    ("VDD", [("DUM", 1, 10.0, 0.35), ("xmca", 15), ("xmcb", 15),
+             ("xmca", 15), ("DUM", 1, 10.0, 0.35)]),
+    ("VDD", [("xhdr", 10), ("xpdi_p", 1)]),
+]
+TIA_RES = [["DUM", "xrl", "DUM"], ["DUM", "xrbn", "DUM"]]
+TIA_MIM = [[("xcbn", 3)], [("xcsub", 2)]]
+
+# =============================================================================
+# Layers, by name from the kit's layer properties
+# =============================================================================
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                   "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def kit_layers():
+    text = open(LYP).read()
+    out = {}
+    for name, src in re.findall(
+            r"<name>([^<]*)</name>\s*<source>([^<]*)</source>", text):
+        key = name.split(" - ")[0].strip()
+        ld = src.split("@")[0].split("/")
+        out[key] = (int(ld[0]), int(ld[1]))
+    return out
+
+
+KIT = kit_layers()
+NAMES = {
+    "diff": "diff.drawing", "tap": "tap.drawing", "poly": "poly.drawing",
+    "polyres": "poly.res", "licon": "licon1.drawing", "li": "li1.drawing",
+    "mcon": "mcon.drawing", "m1": "met1.drawing", "via1": "via.drawing",
+    "m2": "met2.drawing", "via2": "via2.drawing", "m3": "met3.drawing",
+    "via3": "via3.drawing", "m4": "met4.drawing", "nwell": "nwell.drawing",
+    "nsdm": "nsdm.drawing", "psdm": "psdm.drawing", "npc": "npc.drawing",
+    "lvtn": "lvtn.drawing", "rpm": "rpm.drawing", "capm": "capm.drawing",
+    "m3pin": "met3.pin", "m3label": "met3.label",
+    "boundary": "prBoundary.boundary",
+}
+
+# =============================================================================
+# Geometry (um). Values follow the kit's generators and rules.
+# =============================================================================
+SD = 0.29        # source/drain strip between gates (licon 0.17, 0.06 to gate)
+ENDCAP = 0.13    # poly past diffusion
+BAR_GAP = 0.30   # diffusion to the gate bar
+BAR_H = 0.37     # gate bar height (licon 0.17 with 0.10 of poly and npc)
+M1W = 0.26       # strap width (encloses a via 0.15 by 0.055)
+TRACK_W = 0.33   # second-metal track
+TRACK_P = 0.80   # track pitch
+UNIT_GAP = 0.60  # diffusion to diffusion between units
+RING_W = 0.34    # tap ring width
+RING_GAP = 0.70  # ring to devices
+SPINE_W = 0.6
+SPINE_P = 1.3
+
+
+def snap(v):
+    return round(v * 200) / 200.0  # 5 nm grid
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.c = layout.create_cell(name)
+        self.idx = {}
+
+    def L(self, key):
+        if key not in self.idx:
+            l, d = KIT[NAMES[key]]
+            self.idx[key] = self.ly.layer(l, d)
+        return self.idx[key]
+
+    def box(self, key, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.c.shapes(self.L(key)).insert(db.DBox(x1, y1, x2, y2))
+
+    def ring(self, key, x1, y1, x2, y2, wdt):
+        r = db.Region(db.Box(*[int(round(snap(v) * 1000)) for v in
+                                (x1, y1, x2, y2)]))
+        r -= db.Region(db.Box(*[int(round(snap(v) * 1000)) for v in
+                                (x1 + wdt, y1 + wdt, x2 - wdt, y2 - wdt)]))
+        self.c.shapes(self.L(key)).insert(r)
+
+    def text(self, key, s, x, y):
+        self.c.shapes(self.L(key)).insert(
+            db.DText(s, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def cuts(self, key, x1, y1, x2, y2, size, space):
+        """Array of square cuts centred in the box (x1..x2, y1..y2)."""
+        nx = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+        ny = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+        wx = nx * size + (nx - 1) * space
+        wy = ny * size + (ny - 1) * space
+        ox = snap((x1 + x2 - wx) / 2)
+        oy = snap((y1 + y2 - wy) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = ox + i * (size + space)
+                y = oy + j * (size + space)
+                self.box(key, x, y, x + size, y + size)
+
+    # vias centred at (x, y)
+    def via1(self, x, y):
+        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("m1", x - 0.13, y - 0.165, x + 0.13, y + 0.165)
+        self.box("m2", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m2", x - 0.185, y - 0.165, x + 0.185, y + 0.165)
+        self.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def via3(self, x, y):
+        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+class Terminals:
+    """Met1 points that must reach a second-metal track of their net:
+    (x, y, net, 'up'|'down')."""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, x, y, net, side):
+        self.items.append((x, y, net, side))
+
+
+def mos_unit(cell, terms, x0, y0, kind, w, l, nf, d, g, s, first="s"):
+    """One unit: nf fingers of W w and L l, diffusion from (x0, y0).
+    Returns the diffusion's right edge."""
+    pch = kind.startswith("pfet")
+    x1 = x0 + nf * l + (nf + 1) * SD
+    y1 = y0 + w
+    cell.box("diff", x0, y0, x1, y1)
+    # source/drain strips
+    for j in range(nf + 1):
+        xc = x0 + SD / 2 + j * (l + SD)
+        net = (s if (j % 2 == 0) == (first == "s") else d)
+        cell.cuts("licon", xc - 0.085, y0 + 0.1, xc + 0.085, y1 - 0.1,
+                  0.17, 0.17)
+        cell.box("li", xc - 0.085, y0, xc + 0.085, y1)
+        cell.cuts("mcon", xc - 0.085, y0 + 0.1, xc + 0.085, y1 - 0.1,
+                  0.17, 0.19)
+        cell.box("m1", xc - M1W / 2, y0, xc + M1W / 2, y1)
+        terms.add(xc, y1, net, "up")
+    # gates and their bar
+    gx = [x0 + SD + i * (l + SD) for i in range(nf)]
+    for x in gx:
+        cell.box("poly", x, y0 - BAR_GAP, x + l, y1 + ENDCAP)
+    bx1, bx2 = gx[0], gx[-1] + l
+    if bx2 - bx1 < 0.47:
+        c = (bx1 + bx2) / 2
+        bx1, bx2 = c - 0.235, c + 0.235
+    by2 = y0 - BAR_GAP
+    by1 = by2 - BAR_H
+    cell.box("poly", bx1, by1, bx2, by2)
+    cell.box("npc", bx1, by1, bx2, by2)
+    cell.cuts("licon", bx1 + 0.1, by1 + 0.1, bx2 - 0.1, by2 - 0.1, 0.17, 0.17)
+    cell.box("li", bx1, by1 + 0.1, bx2, by2 - 0.1)
+    cell.cuts("mcon", bx1 + 0.06, by1 + 0.1, bx2 - 0.06, by2 - 0.1,
+              0.17, 0.19)
+    cell.box("m1", bx1, (by1 + by2) / 2 - 0.145, bx2, (by1 + by2) / 2 + 0.145)
+    terms.add((bx1 + bx2) / 2, (by1 + by2) / 2, g, "down")
+    return x1, by1, y1 + ENDCAP
+
+
+def tap_ring(cell, x1, y1, x2, y2, pch, fill_implant=False):
+    """Tap ring whose inner edge is the box; li over it, licons all round,
+    and a first-metal strip on its left side. Returns the strip's x."""
+    o = RING_W
+    for (a, b, c, e) in ((x1 - o, y1 - o, x2 + o, y1), (x1 - o, y2, x2 + o, y2 + o),
+                         (x1 - o, y1, x1, y2), (x2, y1, x2 + o, y2)):
+        cell.box("tap", a, b, c, e)
+        cell.box("li", a, b, c, e)
+        cell.cuts("licon", a + 0.085, b + 0.085, c - 0.085, e - 0.085,
+                  0.17, 0.33)
+    imp = "nsdm" if pch else "psdm"
+    if fill_implant:
+        cell.box(imp, x1 - o - 0.125, y1 - o - 0.125, x2 + o + 0.125,
+                 y2 + o + 0.125)
+    else:
+        cell.ring(imp, x1 - o - 0.125, y1 - o - 0.125, x2 + o + 0.125,
+                  y2 + o + 0.125, o + 0.25)
+    xs = x1 - o / 2
+    cell.cuts("mcon", xs - 0.085, y1 - o + 0.06, xs + 0.085, y2 + o - 0.06,
+              0.17, 0.19)
+    cell.box("m1", xs - 0.145, y1 - o, xs + 0.145, y2 + o)
+    if pch:
+        cell.box("nwell", x1 - o - 0.4, y1 - o - 0.4, x2 + o + 0.4, y2 + o + 0.4)
+    return xs
+
+
+class Builder:
+    """Rows stacked upwards from y = 0, tracks to spines on the right."""
+
+    def __init__(self, cell, table, ports):
+        self.cell = cell
+        self.table = table
+        self.ports = ports
+        self.y = 0.0
+        self.tracks = []   # (net, y, x_start)
+        self.used = {}     # device -> fingers placed
+        self.right = 0.0
+        self.straps = []   # (net, y, x_start) of fourth-metal straps (MIM)
+
+    def _route(self, terms, top, bottom, rail, ring_x):
+        """Tracks above `top` for 'up' terminals, below `bottom` for 'down';
+        returns (lowest y used, highest y used)."""
+        ups = sorted({t[2] for t in terms.items if t[3] == "up"},
+                     key=lambda n: (n != rail, n))
+        downs = sorted({t[2] for t in terms.items if t[3] == "down"},
+                       key=lambda n: (n != rail, n))
+        ty = {}
+        for k, n in enumerate(ups):
+            ty[(n, "up")] = top + 0.6 + k * TRACK_P
+        for k, n in enumerate(downs):
+            ty[(n, "down")] = bottom - 0.6 - k * TRACK_P
+        c = self.cell
+        for (x, y, n, side) in terms.items:
+            yt = ty[(n, side)]
+            if side == "up":
+                c.box("m1", x - M1W / 2, y - 0.01, x + M1W / 2, yt + 0.165)
+            else:
+                c.box("m1", x - M1W / 2, yt - 0.165, x + M1W / 2, y + 0.01)
+            c.via1(x, yt)
+        x_left = ring_x - 0.5
+        for (n, side), yt in ty.items():
+            self.tracks.append((n, yt, x_left))
+        # the ring's strip reaches the rail's track above
+        if (rail, "up") in ty:
+            yt = ty[(rail, "up")]
+            c.box("m1", ring_x - 0.145, top - 0.2, ring_x + 0.145, yt + 0.165)
+            c.via1(ring_x, yt)
+        lo = min([bottom] + [v for (n, s), v in ty.items() if s == "down"])
+        hi = max([top] + [v for (n, s), v in ty.items() if s == "up"])
+        return lo - TRACK_W / 2, hi + TRACK_W / 2
+
+    def mos_row(self, rail, units):
+        c = self.cell
+        terms = Terminals()
+        # kind of the row: from its first real device
+        kinds = {self.table[u[0]][0] for u in units if u[0] != "DUM"}
+        pch = any(k.startswith("pfet") for k in kinds)
+        n_down = len({self.table[u[0]][5] for u in units if u[0] != "DUM"}
+                     | ({rail} if any(u[0] == "DUM" for u in units) else set()))
+        # bottom of the ring sits above the gate tracks
+        ring_y1 = self.y + 0.6 + n_down * TRACK_P + 0.3
+        y0 = ring_y1 + RING_W + RING_GAP + BAR_GAP + BAR_H
+        x = RING_W + RING_GAP + 1.0
+        x_start = x
+        tops, bots = [], []
+        lvt_boxes = []
+        for u in units:
+            if u[0] == "DUM":
+                nf, w, l = u[1], u[2], u[3]
+                kind = "pfet" if pch else "nfet"
+                d = g = s = rail
+            else:
+                kind, w, l, _nf, d, g, s = self.table[u[0]]
+                nf = u[1]
+                self.used[u[0]] = self.used.get(u[0], 0) + nf
+            x1, yb, yt = mos_unit(c, terms, x, y0, kind, w, l, nf, d, g, s)
+            lvt_boxes.append((x, y0, x1, y0 + w))
+            tops.append(yt)
+            bots.append(yb)
+            x = x1 + UNIT_GAP
+        x_end = x - UNIT_GAP
+        # one source/drain implant over the whole row
+        c.box("psdm" if pch else "nsdm", lvt_boxes[0][0] - 0.125, y0 - 0.125,
+              lvt_boxes[-1][2] + 0.125, max(b[3] for b in lvt_boxes) + 0.125)
+        if self._lvt_row(units):   # one low-Vt implant over the whole row
+            c.box("lvtn", lvt_boxes[0][0] - 0.18, y0 - 0.18,
+                  lvt_boxes[-1][2] + 0.18, max(b[3] for b in lvt_boxes) + 0.18)
+        rx1 = x_start - 1.0
+        rx2 = x_end + 1.0
+        ry1 = min(bots) - RING_GAP
+        ry2 = max(tops) + RING_GAP
+        ring_x = tap_ring(c, rx1, ry1, rx2, ry2, pch)
+        lo, hi = self._route(terms, ry2 + RING_W, ry1 - RING_W, rail, ring_x)
+        self.right = max(self.right, rx2 + RING_W + 1.0)
+        self.y = hi + (2.0 if pch else 1.2)
+
+    def _lvt_row(self, units):
+        return any(self.table[u[0]][0].endswith("lvt")
+                   for u in units if u[0] != "DUM")
+
+    def res_row(self, names, rail):
+        """res_high_po devices standing upright, side by side, in a p+ ring
+        on the rail; ends at top (first terminal) and bottom (second)."""
+        c = self.cell
+        terms = Terminals()
+        real = [self.table[n] for n in names if n != "DUM"]
+        w = max(r[1] for r in real)
+        l = max(r[2] for r in real)
+        pitch = w + 2.2
+        n_down = len({r[4] for r in real} | {rail})
+        ring_y1 = self.y + 0.6 + n_down * TRACK_P + 0.3
+        yb = ring_y1 + RING_W + 0.9 + 2.08   # bottom of the body
+        x0 = RING_W + 1.5
+        xs = []
+        for i, n in enumerate(names):
+            if n == "DUM":
+                a = b = rail
+                rw = w
+            else:
+                _, rw, rl, a, b = self.table[n]
+                assert abs(rl - l) < 1e-9, "resistors of one row: one length"
+                self.used[n] = 1
+            xc = x0 + i * pitch + pitch / 2
+            xs.append(xc)
+            h = rw / 2
+            yt = yb + l
+            c.box("poly", xc - h, yb - 2.08, xc + h, yt + 2.08)
+            c.box("polyres", xc - h, yb, xc + h, yt)
+            for (ya, yz, net, side) in ((yt, yt + 2.0, a, "up"),
+                                        (yb - 2.0, yb, b, "down")):
+                # contact slots 0.19 x 2.0 (the kit's), 0.35 apart
+                nslot = max(1, int((rw - 0.5 + 0.35 + 1e-6) // 0.54))
+                span = nslot * 0.19 + (nslot - 1) * 0.35
+                sx = xc - span / 2
+                for k in range(nslot):
+                    c.box("licon", sx + k * 0.54, ya, sx + k * 0.54 + 0.19, yz)
+                c.box("li", xc - h, ya - 0.08, xc + h, yz + 0.08)
+                c.cuts("mcon", xc - h + 0.06, ya + 0.01, xc + h - 0.06,
+                       yz - 0.01, 0.17, 0.19)
+                c.box("m1", xc - h + 0.05, ya - 0.055, xc + h - 0.05, yz + 0.05)
+                terms.add(xc, (yz if side == "up" else ya), net, side)
+        xl = xs[0] - pitch / 2 + 0.3
+        xr = xs[-1] + pitch / 2 - 0.3
+        c.box("rpm", xl, yb - 2.28, xr, yb + l + 2.28)
+        c.box("npc", xl, yb - 2.175, xr, yb + l + 2.175)
+        rx1, rx2 = xl - 0.5, xr + 0.5
+        ry1, ry2 = yb - 2.08 - 0.48 - 0.2, yb + l + 2.08 + 0.48 + 0.2
+        # p+ implant over the resistors and their ring
+        ring_x = tap_ring(c, rx1, ry1, rx2, ry2, False, fill_implant=True)
+        lo, hi = self._route(terms, ry2 + RING_W, ry1 - RING_W, rail, ring_x)
+        self.right = max(self.right, rx2 + RING_W + 1.0)
+        self.y = hi + 1.2
+
+    def check(self):
+        for n, v in self.table.items():
+            if v[0] in ("res", "mim"):
+                continue
+            got = self.used.get(n, 0)
+            if got != v[3]:
+                sys.exit(f"{self.cell.c.name}: {n} has {v[3]} fingers, "
+                         f"rows place {got}")
+        for n, v in self.table.items():
+            if v[0] == "res" and n not in self.used:
+                sys.exit(f"{self.cell.c.name}: resistor {n} not placed")
+
+    def finish(self, mim_rows):
+        """Spines, MIM grid and port labels."""
+        c = self.cell
+        nets = {}
+        for (n, y, x0) in self.tracks:
+            nets.setdefault(n, []).append((y, x0))
+        # MIM grid to the right of the channel; its straps join the spines
+        mims = []
+        for row in mim_rows:
+            for (name, count) in row:
+                mims.append(name)
+        mim_nets = sorted({self.table[m][4] for m in mims})
+        order = [n for n in sorted(nets) if n not in ("VSS", "VDD")]
+        order += [n for n in mim_nets if n not in order]
+        order += [p for p in self.ports if p not in order
+                  and p not in ("VSS", "VDD")]
+        order += ["VDD", "VSS"]
+        x = self.right + 1.0
+        spine_x = {}
+        for n in order:
+            wdt = 2.0 if n in ("VSS", "VDD") else SPINE_W
+            spine_x[n] = (x + wdt / 2, wdt)
+            x += wdt + (SPINE_P - SPINE_W)
+        ch_right = x
+        # tracks to spines
+        ys = {}
+        for n, lst in nets.items():
+            sx, wdt = spine_x[n]
+            for (y, x0) in lst:
+                c.box("m2", x0, y - TRACK_W / 2, sx + wdt / 2, y + TRACK_W / 2)
+                if wdt > 1.0:
+                    for dx in (-0.5, 0.0, 0.5):
+                        c.via2(sx + dx, y)
+                else:
+                    c.via2(sx, y)
+                ys.setdefault(n, []).append(y)
+        # MIM capacitors
+        top_y = self.y
+        if mims:
+            w, l = self.table[mims[0]][1], self.table[mims[0]][2]
+            gx, gy = w + 4.0, l + 5.0
+            px0 = ch_right + 1.0
+            py0 = 2.0
+            ncol = max(sum(cnt for _, cnt in r) for r in mim_rows)
+            plate = (spine_x["VSS"][0], py0 - 1.0,
+                     px0 + ncol * gx, py0 + len(mim_rows) * gy)
+            c.box("m3", *plate)
+            ys.setdefault("VSS", []).extend([plate[1] + 0.5, plate[3] - 0.5])
+            for r, row in enumerate(mim_rows):
+                k = 0
+                for gi, (name, count) in enumerate(row):
+                    net = self.table[name][4]
+                    for i in range(count):
+                        cx = px0 + k * gx + 1.0
+                        cy = py0 + r * gy + 1.0
+                        c.box("capm", cx, cy, cx + w, cy + l)
+                        c.box("m4", cx + 0.195, cy + 0.195, cx + w - 0.195,
+                              cy + l - 0.195)
+                        c.cuts("via3", cx + 0.3, cy + 0.3, cx + w - 0.3,
+                               cy + l - 0.3, 0.2, 0.2)
+                        if i > 0:   # bridge to the previous one
+                            c.box("m4", cx - (gx - w) - 0.3, cy + l / 2 - 1.0,
+                                  cx + 0.195, cy + l / 2 + 1.0)
+                        k += 1
+                    self.used[name] = count
+                    # strap: from the group's first cap up into the gap above
+                    # its grid row, then left to the spine
+                    gx0 = px0 + (k - count) * gx + 1.0
+                    sy = py0 + r * gy + 1.0 + l + 1.5 + 1.6 * gi
+                    sx, wdt = spine_x[net]
+                    c.box("m4", gx0 + 2.0, py0 + r * gy + 1.0 + l - 1.0,
+                          gx0 + 3.0, sy + 0.5)
+                    c.box("m4", sx - 0.3, sy - 0.5, gx0 + 3.0, sy + 0.5)
+                    c.via3(sx, sy)
+                    ys.setdefault(net, []).append(sy)
+            top_y = max(top_y, plate[3] + 2.0)
+        # spines
+        for n in order:
+            sx, wdt = spine_x[n]
+            lst = ys.get(n, [])
+            if not lst:
+                lst = [top_y + 1.0]   # an unused port: a stub for its label
+            lo, hi = min(lst) - 0.5, max(lst) + 0.5
+            if hi - lo < 2.0:
+                hi = lo + 2.0
+            c.box("m3", sx - wdt / 2, lo, sx + wdt / 2, hi)
+            if n in self.ports:
+                c.box("m3pin", sx - wdt / 2, lo, sx + wdt / 2, hi)
+                c.text("m3label", n, sx, (lo + hi) / 2)
+                c.text("m3pin", n, sx, (lo + hi) / 2)
+        for m in mims:
+            pass
+        bb = c.c.dbbox()
+        c.box("boundary", bb.left, bb.bottom, bb.right, bb.top)
+
+
+def build(table, rows, res, mims, ports, name, layout):
+    cell = Cell(layout, name)
+    b = Builder(cell, table, ports)
+    for rail, units in rows:
+        b.mos_row(rail, units)
+    for names in res:
+        b.res_row(names, "VSS")
+    b.check()
+    b.finish(mims)
+    for n, v in table.items():
+        if v[0] == "mim" and b.used.get(n) != v[3]:
+            sys.exit(f"{name}: MIM {n} has m={v[3]}, grid places {b.used.get(n)}")
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    os.makedirs(out, exist_ok=True)
+    for name, table, rows, res, mims, ports in (
+            ("rcg", RCG, RCG_ROWS, RCG_RES, RCG_MIM, RCG_PORTS),
+            ("tia", TIA, TIA_ROWS, TIA_RES, TIA_MIM, TIA_PORTS)):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        build(table, rows, res, mims, ports, name, ly)
+        path = os.path.join(out, name + ".gds")
+        ly.write(path)
+        print("wrote", path)
+
+
+if __name__ == "__main__":
+    main()
