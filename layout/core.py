@@ -94,31 +94,35 @@ RCG = {
 
 # Rows of the rcg, bottom to top. Each row: (rail, [units]); a unit is
 # (device, fingers) or ("DUM", fingers, W, L) for a dummy. Matched groups:
-# M1 and MF (ratio 5:4) A B A B A B A B A; the pair ABBA x3; the pair's loads
-# and their mirror outputs (n3 n4 n5 n6) ABCD DCBA; the turn-round mirror
-# ABBA; MR2 and MCL around MR1.
+# M1 and MF (ratio 5:4) A B A B A B A B A, with MR1 (M1's replica) beside
+# them; the pair ABBA x3; the pair's loads and their mirror outputs (n3 n4 n5
+# n6) ABCD DCBA; the turn-round mirror ABBA; MCL around MR2 (same Vgs); the
+# tail in two rows of one device.
 RCG_ROWS = [
     ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
-             ("xmfos", 2), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
              ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
+             ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
+             ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2),
+             ("xmfos", 2)]),
     ("VSS", [("DUM", 2, 10.0, 0.15), ("xmab", 10), ("xmab", 10),
-             ("xmab", 10), ("xmab", 10), ("DUM", 2, 10.0, 0.15)]),
+             ("xmab", 10), ("xmab", 10), ("DUM", 2, 10.0, 0.15),
+             ("DUM", 1, 8.0, 0.5), ("xmcl", 2), ("xmr2", 8), ("xmcl", 2),
+             ("DUM", 1, 8.0, 0.5)]),
     ("VSS", [("DUM", 2, 10.0, 0.15), ("xm1", 4), ("xmf", 4), ("xm1", 4),
              ("xmf", 4), ("xm1", 4), ("xmf", 4), ("xm1", 4), ("xmf", 4),
              ("xm1", 4), ("DUM", 2, 10.0, 0.15),
              ("xmr1", 6), ("DUM", 2, 10.0, 0.15)]),
     ("VSS", [("DUM", 1, 9.0, 1.0), ("xmn3", 5), ("xmn4", 5), ("xmn5", 5),
              ("xmn6", 5), ("xmn6", 5), ("xmn5", 5), ("xmn4", 5), ("xmn3", 5),
-             ("DUM", 1, 9.0, 1.0),
-             ("DUM", 1, 8.0, 0.5), ("xmcl", 2), ("xmr2", 8), ("xmcl", 2),
-             ("DUM", 1, 8.0, 0.5)]),
-    ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
-             ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2)]),
+             ("DUM", 1, 9.0, 1.0)]),
     ("VDD", [("DUM", 2, 10.0, 0.35), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5),
              ("xmp1", 5), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
              ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
              ("DUM", 2, 10.0, 0.35)]),
-    ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 35), ("DUM", 1, 10.0, 2.0)]),
+    ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 18), ("DUM", 1, 10.0, 2.0)]),
+    ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 17), ("DUM", 1, 10.0, 2.0)]),
     ("VDD", [("DUM", 1, 10.0, 1.0), ("xmp7", 4), ("xmp8", 4), ("xmp8", 4),
              ("xmp7", 4), ("DUM", 1, 10.0, 1.0),
              ("xhdr", 4), ("xmfs", 5), ("xmpcl", 1),
@@ -127,7 +131,7 @@ RCG_ROWS = [
 # Poly resistors: rows of them side by side, a dummy at each end; MIM grid, rows of
 # (device, count) left to right, bottom row first.
 RCG_RES = [["DUM", "xrref", "xrbn", "DUM"]]
-RCG_MIM = [[("xcg", 4)], [("xcbn", 3), ("xcref", 1)]]
+RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcbn", 2)], [("xcbn", 1), ("xcref", 1)]]
 
 TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBN", "VBP", "VBC",
              "VBL", "IREP"]
@@ -158,7 +162,8 @@ TIA_ROWS = [
     ("VDD", [("xhdr", 10), ("xpdi_p", 1)]),
 ]
 TIA_RES = [["DUM", "xrl", "DUM"], ["DUM", "xrbn", "DUM"]]
-TIA_MIM = [[("xcbn", 3)], [("xcsub", 2)]]
+TIA_MIM = [[("xcsub", 1)], [("xcsub", 1)], [("xcbn", 1)], [("xcbn", 1)],
+           [("xcbn", 1)]]
 
 # =============================================================================
 # Layers, by name from the kit's layer properties
@@ -325,12 +330,16 @@ def tap_ring(cell, x1, y1, x2, y2, pch, fill_implant=False):
     """Tap ring whose inner edge is the box; li over it, licons all round,
     and a first-metal strip on its left side. Returns the strip's x."""
     o = RING_W
-    for (a, b, c, e) in ((x1 - o, y1 - o, x2 + o, y1), (x1 - o, y2, x2 + o, y2 + o),
-                         (x1 - o, y1, x1, y2), (x2, y1, x2 + o, y2)):
+    for (a, b, c, e, hor) in ((x1 - o, y1 - o, x2 + o, y1, 1),
+                              (x1 - o, y2, x2 + o, y2 + o, 1),
+                              (x1 - o, y1, x1, y2, 0), (x2, y1, x2 + o, y2, 0)):
         cell.box("tap", a, b, c, e)
         cell.box("li", a, b, c, e)
-        cell.cuts("licon", a + 0.085, b + 0.085, c - 0.085, e - 0.085,
-                  0.17, 0.33)
+        # contacts 0.085 inside across the ring, 0.2 from its corners along
+        # it (Magic's licon.7 wants 0.12 of tap one way)
+        cell.cuts("licon", a + (0.2 if hor else 0.085),
+                  b + (0.085 if hor else 0.2), c - (0.2 if hor else 0.085),
+                  e - (0.085 if hor else 0.2), 0.17, 0.33)
     imp = "nsdm" if pch else "psdm"
     if fill_implant:
         cell.box(imp, x1 - o - 0.125, y1 - o - 0.125, x2 + o + 0.125,
@@ -570,7 +579,7 @@ class Builder:
                             c.box("m4", cx - (gx - w) - 0.3, cy + l / 2 - 1.0,
                                   cx + 0.195, cy + l / 2 + 1.0)
                         k += 1
-                    self.used[name] = count
+                    self.used[name] = self.used.get(name, 0) + count
                     # strap: from the group's first cap up into the gap above
                     # its grid row, then left to the spine
                     gx0 = px0 + (k - count) * gx + 1.0
@@ -596,8 +605,6 @@ class Builder:
                 c.box("m3pin", sx - wdt / 2, lo, sx + wdt / 2, hi)
                 c.text("m3label", n, sx, (lo + hi) / 2)
                 c.text("m3pin", n, sx, (lo + hi) / 2)
-        for m in mims:
-            pass
         bb = c.c.dbbox()
         c.box("boundary", bb.left, bb.bottom, bb.right, bb.top)
 
