@@ -1,5 +1,7 @@
 # YANTOR build.  Run from the project's root.
 #   make rtl    Icarus image of the sequencer's d_cosim shell (build/seq_cosim.vvp)
+#   make layout the drawn core, build/layout/rcg.gds and tia.gds (layout/core.py)
+#   make layout-plots  docs/plots/core_rcg.png and core_tia.png from those GDS
 #   make test   unit tests of the measurement code (tools/)
 #   make estimate  the main job: input resistance, slope, .noise output noise
 #               and jitter at the typical corner, labelled as an estimate
@@ -8,14 +10,17 @@
 
 IVERILOG ?= iverilog
 PYTHON   ?= python3
+# a Python with the klayout module (the machine's PYTHON_EXE), and KLayout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT  ?= klayout
 
 RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl pydeps test estimate check clean
+.PHONY: all rtl layout layout-plots pydeps test estimate check clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM_VVP)
 
@@ -24,6 +29,20 @@ rtl: $(COSIM_VVP)
 $(COSIM_VVP): $(COSIM_SRC) $(RTL_SRC)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s seq_cosim -o $@ $(COSIM_SRC) $(RTL_SRC)
+
+# The drawn core: one klayout.db script draws both cells.
+LAYOUT_GDS := build/layout/rcg.gds build/layout/tia.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/core.py
+	@mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/core.py build/layout
+
+# Small pictures of the drawn cells for the docs (committed).
+layout-plots: $(LAYOUT_GDS)
+	@mkdir -p docs/plots
+	for c in rcg tia; do $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=docs/plots/core_$$c.png; done
 
 # Python packages the tools and tests import (numpy, pytest), installed only
 # when missing
