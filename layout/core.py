@@ -44,7 +44,8 @@ import klayout.db as db
 # devices) are one entry here: LVS merges parallel devices.
 # Resistors: name: ("res", w, l, a, b); MIM: name: ("mim", w, l, m, top).
 # =============================================================================
-RCG_PORTS = ["VDD", "VSS", "PD", "IN", "IOUT", "VBN", "VBP", "VBC", "VREF"]
+RCG_PORTS = ["VDD", "VSS", "PD", "IN", "IOUT", "VBN", "VBP", "VBC", "VREF",
+             "IREP"]
 RCG = {
     # power-down complement and the clamp's header
     "xpdi_p": ("pfet", 1.0, 0.15, 1, "pdb", "PD", "VDD"),
@@ -54,6 +55,9 @@ RCG = {
     "xm1":    ("nfet_lvt", 10.0, 0.15, 20, "IOUT", "g", "IN"),
     "xmb":    ("nfet", 11.25, 2.0, 20, "IN", "vbnf", "VSS"),
     "xmbc":   ("nfet", 5.0, 2.0, 6, "IN", "vbnf", "VSS"),
+    # baseline replica's input branch: two fingers of MB under a cascode
+    "xmbr":   ("nfet", 11.25, 2.0, 2, "rsr", "vbnf", "VSS"),   # xmbr1, xmbr2
+    "xmcr":   ("nfet_lvt", 10.0, 0.15, 28, "IREP", "nr", "rsr"),
     # regulation amplifier
     "xmt":    ("pfet", 10.0, 2.0, 35, "cs", "VBP", "VDD"),
     "xmp1":   ("pfet_lvt", 10.0, 0.35, 30, "y", "IN", "cs"),
@@ -99,10 +103,10 @@ RCG = {
 # n6) ABCD DCBA; the turn-round mirror ABBA; MCL around MR2 (same Vgs); the
 # tail in two rows of one device.
 RCG_ROWS = [
-    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
-             ("DUM", 1, 11.25, 2.0)]),
-    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmb", 5),
-             ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmbr", 1),
+             ("xmb", 5), ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbr", 1), ("xmbc", 3),
+             ("xmb", 5), ("DUM", 1, 11.25, 2.0)]),
     ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
              ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2),
              ("xmfos", 2)]),
@@ -113,7 +117,8 @@ RCG_ROWS = [
     ("VSS", [("DUM", 2, 10.0, 0.15), ("xm1", 4), ("xmf", 4), ("xm1", 4),
              ("xmf", 4), ("xm1", 4), ("xmf", 4), ("xm1", 4), ("xmf", 4),
              ("xm1", 4), ("DUM", 2, 10.0, 0.15),
-             ("xmr1", 6), ("DUM", 2, 10.0, 0.15)]),
+             ("xmr1", 6), ("DUM", 2, 10.0, 0.15), ("xmcr", 14), ("xmcr", 14),
+             ("DUM", 2, 10.0, 0.15)]),
     ("VSS", [("DUM", 1, 9.0, 1.0), ("xmn3", 5), ("xmn4", 5), ("xmn5", 5),
              ("xmn6", 5), ("xmn6", 5), ("xmn5", 5), ("xmn4", 5), ("xmn3", 5),
              ("DUM", 1, 9.0, 1.0)]),
@@ -150,20 +155,58 @@ TIA = {
     "xmsub":  ("nfet", 3.4, 1.0, 20, "VOUT", "vsubf", "VSS"),
     "xcsub":  ("mim", 30.0, 30.0, 2, "vsubf"),
     "xrl":    ("res", 1.41, 8.1, "VOUT", "VSS"),
+    # baseline replica (xmpar1-2, xmsubr1-2, xrlr1-10)
+    "xmpar":  ("pfet_lvt", 5.0, 0.5, 2, "rd", "IREP", "vm"),
+    "xmcar":  ("pfet_lvt", 10.0, 0.35, 3, "IREP", "VBC", "rd"),
+    "xmpbr":  ("pfet_lvt", 5.0, 0.5, 1, "rb", "IREP", "vm"),
+    "xmcbr":  ("pfet_lvt", 7.5, 0.35, 2, "vru", "VBC", "rb"),
+    "xmsubr": ("nfet", 3.4, 1.0, 2, "vru", "vsubf", "VSS"),
+    "xrlr1":  ("res", 1.41, 8.1, "vru", "rl1"),
+    "xrlr2":  ("res", 1.41, 8.1, "rl1", "rl2"),
+    "xrlr3":  ("res", 1.41, 8.1, "rl2", "rl3"),
+    "xrlr4":  ("res", 1.41, 8.1, "rl3", "rl4"),
+    "xrlr5":  ("res", 1.41, 8.1, "rl4", "rl5"),
+    "xrlr6":  ("res", 1.41, 8.1, "rl5", "rl6"),
+    "xrlr7":  ("res", 1.41, 8.1, "rl6", "rl7"),
+    "xrlr8":  ("res", 1.41, 8.1, "rl7", "rl8"),
+    "xrlr9":  ("res", 1.41, 8.1, "rl8", "rl9"),
+    "xrlr10": ("res", 1.41, 8.1, "rl9", "VSS"),
+    "xrrf":   ("res", 0.69, 48.0, "vru", "VREP"),
+    "xcrf":   ("mim", 30.0, 30.0, 1, "VREP"),
+    # baseline servo
+    "xrt1":   ("res", 0.69, 32.0, "VBL", "vtgt"),
+    "xct":    ("mim", 30.0, 30.0, 1, "vtgt"),
+    "xmst":   ("pfet", 5.0, 2.0, 1, "vst", "VBP", "VDD"),
+    "xmsp1":  ("pfet_lvt", 4.0, 1.0, 1, "sd1", "vru", "vst"),
+    "xmsp2":  ("pfet_lvt", 4.0, 1.0, 1, "vsubf", "vtgt", "vst"),
+    "xmsn1":  ("nfet", 2.0, 2.0, 1, "sd1", "sd1", "VSS"),
+    "xmsn2":  ("nfet", 2.0, 2.0, 1, "vsubf", "sd1", "VSS"),
     "xpd_s":  ("nfet", 1.0, 0.15, 1, "vsubf", "PD", "VSS"),
 }
+# Rows of the tia, bottom to top. The main mirror's input and output devices
+# A B A | A B A with the replica's (1/10) at the centre; the cascodes the same
+# way; I_SUB with the replica's two devices at its centre; R_L at the centre
+# of its ten-fold replica chain, which meanders (NAME^ is drawn flipped).
 TIA_ROWS = [
-    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsub", 10),
-             ("DUM", 2, 3.4, 1.0), ("xpdi_n", 1), ("xpd_s", 1)]),
+    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsubr", 2),
+             ("xmsub", 10), ("DUM", 2, 3.4, 1.0),
+             ("DUM", 1, 2.0, 2.0), ("xmsn1", 1), ("xmsn2", 1),
+             ("DUM", 1, 2.0, 2.0), ("xpdi_n", 1), ("xpd_s", 1)]),
     ("VDD", [("DUM", 2, 5.0, 0.5), ("xmpa", 5), ("xmpb", 5), ("xmpa", 5),
+             ("xmpar", 1), ("xmpbr", 1), ("xmpar", 1),
              ("xmpa", 5), ("xmpb", 5), ("xmpa", 5), ("DUM", 2, 5.0, 0.5)]),
-    ("VDD", [("DUM", 1, 10.0, 0.35), ("xmca", 15), ("xmcb", 15),
-             ("xmca", 15), ("DUM", 1, 10.0, 0.35)]),
-    ("VDD", [("xhdr", 10), ("xpdi_p", 1)]),
+    ("VDD", [("DUM", 1, 10.0, 0.35), ("xmca", 8), ("xmcb", 8), ("xmca", 7),
+             ("xmcar", 3), ("xmcbr", 2), ("xmca", 7), ("xmcb", 7),
+             ("xmca", 8), ("DUM", 1, 10.0, 0.35),
+             ("DUM", 1, 4.0, 1.0), ("xmsp1", 1), ("xmsp2", 1),
+             ("DUM", 1, 4.0, 1.0)]),
+    ("VDD", [("xhdr", 10), ("xpdi_p", 1), ("xmst", 1)]),
 ]
-TIA_RES = [["DUM", "xrl", "DUM"], ["DUM", "xrbn", "DUM"]]
-TIA_MIM = [[("xcsub", 1)], [("xcsub", 1)], [("xcbn", 1)], [("xcbn", 1)],
-           [("xcbn", 1)]]
+TIA_RES = [["DUM", "xrlr1", "xrlr2^", "xrlr3", "xrlr4^", "xrlr5", "xrl",
+            "xrlr6^", "xrlr7", "xrlr8^", "xrlr9", "xrlr10^", "DUM"],
+           ["DUM", "xrbn", "xrt1", "xrrf", "DUM"]]
+TIA_MIM = [[("xcsub", 2)], [("xcbn", 2)], [("xcbn", 1), ("xcrf", 1)],
+           [("xct", 1)]]
 
 # =============================================================================
 # Layers, by name from the kit's layer properties
@@ -391,7 +434,8 @@ class Builder:
             c.via1(x, yt)
         x_left = ring_x - 0.5
         for (n, side), yt in ty.items():
-            self.tracks.append((n, yt, x_left))
+            xt = [t[0] for t in terms.items if (t[2], t[3]) == (n, side)]
+            self.tracks.append((n, yt, x_left, min(xt), max(xt)))
         # the ring's strip reaches the rail's track above
         if (rail, "up") in ty:
             yt = ty[(rail, "up")]
@@ -455,27 +499,36 @@ class Builder:
         on the rail; ends at top (first terminal) and bottom (second)."""
         c = self.cell
         terms = Terminals()
-        real = [self.table[n] for n in names if n != "DUM"]
+        # (name, first terminal up, second down); NAME^ is drawn flipped, so
+        # that a series chain meanders with its joints on one side
+        items = []
+        for n in names:
+            if n == "DUM":
+                items.append((n, rail, rail))
+            else:
+                base = n.rstrip("^")
+                _, rw, rl, a, b = self.table[base]
+                items.append((base, b, a) if n.endswith("^") else (base, a, b))
+        real = [self.table[n] for (n, a, b) in items if n != "DUM"]
         w = max(r[1] for r in real)
         l = max(r[2] for r in real)
         pitch = w + 2.2
-        n_down = len({r[4] for r in real} | {rail})
+        n_down = len({b for (n, a, b) in items})
         ring_y1 = self.y + 0.6 + n_down * TRACK_P + 0.3
         yb = ring_y1 + RING_W + 0.9 + 2.08   # bottom of the body
         x0 = RING_W + 1.5
         xs = []
-        for i, n in enumerate(names):
+        for i, (n, a, b) in enumerate(items):
             if n == "DUM":
-                a = b = rail
-                rw = w
+                rw, rl = w, l
             else:
-                _, rw, rl, a, b = self.table[n]
-                assert abs(rl - l) < 1e-9, "resistors of one row: one length"
+                rw, rl = self.table[n][1], self.table[n][2]
+                assert abs(rw - w) < 1e-9, "resistors of one row: one width"
                 self.used[n] = 1
             xc = x0 + i * pitch + pitch / 2
             xs.append(xc)
             h = rw / 2
-            yt = yb + l
+            yt = yb + rl
             c.box("poly", xc - h, yb - 2.08, xc + h, yt + 2.08)
             c.box("polyres", xc - h, yb, xc + h, yt)
             for (ya, yz, net, side) in ((yt, yt + 2.0, a, "up"),
@@ -519,15 +572,19 @@ class Builder:
         """Spines, MIM grid and port labels."""
         c = self.cell
         nets = {}
-        for (n, y, x0) in self.tracks:
-            nets.setdefault(n, []).append((y, x0))
+        for (n, y, x0, xa, xb) in self.tracks:
+            nets.setdefault(n, []).append((y, x0, xa, xb))
         # MIM grid to the right of the channel; its straps join the spines
         mims = []
         for row in mim_rows:
             for (name, count) in row:
                 mims.append(name)
         mim_nets = sorted({self.table[m][4] for m in mims})
-        order = [n for n in sorted(nets) if n not in ("VSS", "VDD")]
+        # a net on one track only, not a port, stays local: no spine
+        local = {n for n, lst in nets.items() if len(lst) == 1
+                 and n not in self.ports and n not in mim_nets}
+        order = [n for n in sorted(nets)
+                 if n not in ("VSS", "VDD") and n not in local]
         order += [n for n in mim_nets if n not in order]
         order += [p for p in self.ports if p not in order
                   and p not in ("VSS", "VDD")]
@@ -542,8 +599,12 @@ class Builder:
         # tracks to spines
         ys = {}
         for n, lst in nets.items():
+            if n in local:
+                (y, x0, xa, xb), = lst
+                c.box("m2", xa - 0.3, y - TRACK_W / 2, xb + 0.3, y + TRACK_W / 2)
+                continue
             sx, wdt = spine_x[n]
-            for (y, x0) in lst:
+            for (y, x0, xa, xb) in lst:
                 c.box("m2", x0, y - TRACK_W / 2, sx + wdt / 2, y + TRACK_W / 2)
                 if wdt > 1.0:
                     for dx in (-0.5, 0.0, 0.5):
