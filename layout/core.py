@@ -183,15 +183,14 @@ TIA = {
     "xmsn2":  ("nfet", 2.0, 2.0, 1, "vsubf", "sd1", "VSS"),
     "xpd_s":  ("nfet", 1.0, 0.15, 1, "vsubf", "PD", "VSS"),
 }
-# Rows of the tia, bottom to top. The main mirror's input and output devices
+# Rows of the tia, bottom to top, in the order that keeps VOUT (cascode, I_SUB,
+# R_L) and IIN (mirror gates, cascode) on adjacent rows. The main mirror's
+# input and output devices
 # A B A | A B A with the replica's (1/10) at the centre; the cascodes the same
 # way; I_SUB with the replica's two devices at its centre; R_L at the centre
 # of its ten-fold replica chain, which meanders (NAME^ is drawn flipped).
 TIA_ROWS = [
-    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsubr", 2),
-             ("xmsub", 10), ("DUM", 2, 3.4, 1.0),
-             ("DUM", 1, 2.0, 2.0), ("xmsn1", 1), ("xmsn2", 1),
-             ("DUM", 1, 2.0, 2.0), ("xpdi_n", 1), ("xpd_s", 1)]),
+    ("VDD", [("xhdr", 10), ("xpdi_p", 1), ("xmst", 1)]),
     ("VDD", [("DUM", 2, 5.0, 0.5), ("xmpa", 5), ("xmpb", 5), ("xmpa", 5),
              ("xmpar", 1), ("xmpbr", 1), ("xmpar", 1),
              ("xmpa", 5), ("xmpb", 5), ("xmpa", 5), ("DUM", 2, 5.0, 0.5)]),
@@ -200,7 +199,10 @@ TIA_ROWS = [
              ("xmca", 8), ("DUM", 1, 10.0, 0.35),
              ("DUM", 1, 4.0, 1.0), ("xmsp1", 1), ("xmsp2", 1),
              ("DUM", 1, 4.0, 1.0)]),
-    ("VDD", [("xhdr", 10), ("xpdi_p", 1), ("xmst", 1)]),
+    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsubr", 2),
+             ("xmsub", 10), ("DUM", 2, 3.4, 1.0),
+             ("DUM", 1, 2.0, 2.0), ("xmsn1", 1), ("xmsn2", 1),
+             ("DUM", 1, 2.0, 2.0), ("xpdi_n", 1), ("xpd_s", 1)]),
 ]
 TIA_RES = [["DUM", "xrlr1", "xrlr2^", "xrlr3", "xrlr4^", "xrlr5", "xrl",
             "xrlr6^", "xrlr7", "xrlr8^", "xrlr9", "xrlr10^", "DUM"],
@@ -435,6 +437,8 @@ class Builder:
         x_left = ring_x - 0.5
         for (n, side), yt in ty.items():
             xt = [t[0] for t in terms.items if (t[2], t[3]) == (n, side)]
+            if (n, side) == (rail, "up"):
+                xt.append(ring_x)
             self.tracks.append((n, yt, x_left, min(xt), max(xt)))
         # the ring's strip reaches the rail's track above
         if (rail, "up") in ty:
@@ -605,7 +609,10 @@ class Builder:
                 continue
             sx, wdt = spine_x[n]
             for (y, x0, xa, xb) in lst:
-                c.box("m2", x0, y - TRACK_W / 2, sx + wdt / 2, y + TRACK_W / 2)
+                # from the net's first strap to its spine: short tracks keep
+                # the nets' capacitance low
+                c.box("m2", xa - 0.3, y - TRACK_W / 2, sx + wdt / 2,
+                      y + TRACK_W / 2)
                 if wdt > 1.0:
                     for dx in (-0.5, 0.0, 0.5):
                         c.via2(sx + dx, y)
