@@ -255,6 +255,7 @@ UNIT_GAP = 0.60  # diffusion to diffusion between units
 RING_W = 0.34    # tap ring width
 RING_GAP = 0.70  # ring to devices
 SPINE_W = 0.6
+NEAR = ("VOUT", "IIN", "IOUT")   # nets whose capacitance sets the edge
 SPINE_P = 1.3
 
 
@@ -417,10 +418,12 @@ class Builder:
     def _route(self, terms, top, bottom, rail, ring_x):
         """Tracks above `top` for 'up' terminals, below `bottom` for 'down';
         returns (lowest y used, highest y used)."""
-        ups = sorted({t[2] for t in terms.items if t[3] == "up"},
-                     key=lambda n: (n != rail, n))
-        downs = sorted({t[2] for t in terms.items if t[3] == "down"},
-                       key=lambda n: (n != rail, n))
+        # the signal path's nets take the tracks nearest the devices, so that
+        # their straps are short; then the rail
+        def rank(n):
+            return (n not in NEAR, n != rail, n)
+        ups = sorted({t[2] for t in terms.items if t[3] == "up"}, key=rank)
+        downs = sorted({t[2] for t in terms.items if t[3] == "down"}, key=rank)
         ty = {}
         for k, n in enumerate(ups):
             ty[(n, "up")] = top + 0.6 + k * TRACK_P
