@@ -1,12 +1,14 @@
-* yantor: analog top of the YANTOR SiPM timing channel.
-* bias -> rcg (regulated common-gate input) -> tia (mirror, R_L, VREP)
-*      -> disc (preamplifier, inverter) -> drv (release latch, driver).
-* The sequencer (rtl/seq.sv) drives PD and MASK from the bench.
-* VTH comes from the bench as VREP - dV (D4).
+* ---------------------------------------------------------------------------
+* yantor.sp - analog top of the YANTOR SiPM timing channel
+* ---------------------------------------------------------------------------
+* bias -> rcg (regulated common-gate input) -> tia (mirror, R_L, coupling,
+* VREP) -> disc (preamplifier, inverter) -> drv (release latch, driver).
+* The sequencer (rtl/seq.sv) drives PD and MASK; VTH comes from the
+* system's threshold DAC, referred to VREP (D4).
 .subckt yantor VDD VDDD VSS IN VTH VREP PD MASK OUT
 xbias VDD VSS PD vbn vbp vbc vref vbl bias
-xrcg  VDD VSS PD IN iout vbn vbp vbc vref irep rcg
-xtia  VDD VSS PD iout vout VREP vbn vbp vbc vbl irep tia
+xrcg  VDD VSS PD IN iout vbn vbp vbc vref rcg
+xtia  VDD VSS PD iout vout VREP vbp vbc vbl tia
 xdisc VDD VSS PD vout VTH vbn vbp hit disc
 xdrv  VDDD VSS MASK hit OUT drv
 .ends yantor
