@@ -40,34 +40,44 @@ import klayout.db as db
 #   name: (type, W per finger, L, fingers, drain, gate, source)
 # type: nfet, nfet_lvt, pfet, pfet_lvt (bodies: nfets VSS, pfets VDD);
 # W total = W per finger x fingers, as in the netlist's w (nf = fingers).
-# Separate instances of one size that are wired in parallel (the tia's mirror
-# devices) are one entry here: LVS merges parallel devices.
-# Resistors: name: ("res", w, l, a, b); MIM: name: ("mim", w, l, m, top).
+# Separate instances of one size that are wired in parallel are one entry
+# here: LVS merges parallel devices.
+# Resistors: name: ("res", w, l, first, second) - first drawn at the top;
+# MIM: name: ("mim", w, l, m, top plate, bottom plate).
+# Rows, bottom to top: (rail, [units]) for MOS devices, where a unit is
+# (device, fingers) or ("DUM", fingers, W, L), a dummy with every terminal
+# on the rail; or ("RES", [names]) for upright poly resistors side by side
+# ("DUM": a dummy of its neighbour's size; NAME^: drawn upside down).
+# MIM grid: rows of (device, count) left to right, bottom row first.
 # =============================================================================
-RCG_PORTS = ["VDD", "VSS", "PD", "IN", "IOUT", "VBN", "VBP", "VBC", "VREF",
-             "IREP"]
+RCG_PORTS = ["VDD", "VSS", "PD", "IN", "IOUT", "VBN", "VBP", "VBC", "VREF"]
 RCG = {
     # power-down complement and the clamp's header
     "xpdi_p": ("pfet", 1.0, 0.15, 1, "pdb", "PD", "VDD"),
     "xpdi_n": ("nfet", 0.5, 0.15, 1, "pdb", "PD", "VSS"),
     "xhdr":   ("pfet", 10.0, 0.15, 4, "vdda", "PD", "VDD"),
+    # local filters on VREF and VBN
+    "xrref":  ("res", 0.69, 32.0, "VREF", "vreff"),
+    "xcref":  ("mim", 30.0, 30.0, 1, "vreff", "VSS"),
+    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
+    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf", "VSS"),
     # input branch (M1's gate is g: the loop-break probe vlb is 0 V)
-    "xm1":    ("nfet_lvt", 10.0, 0.15, 20, "IOUT", "g", "IN"),
-    "xmb":    ("nfet", 11.25, 2.0, 20, "IN", "vbnf", "VSS"),
+    "xm1":    ("nfet_lvt", 10.0, 0.15, 30, "IOUT", "g", "IN"),
+    "xmb":    ("nfet", 11.25, 2.0, 30, "IN", "vbnf", "VSS"),
     "xmbc":   ("nfet", 5.0, 2.0, 6, "IN", "vbnf", "VSS"),
-    # baseline replica's input branch: two fingers of MB under a cascode
-    "xmbr":   ("nfet", 11.25, 2.0, 2, "rsr", "vbnf", "VSS"),   # xmbr1, xmbr2
-    "xmcr":   ("nfet_lvt", 10.0, 0.15, 28, "IREP", "nr", "rsr"),
     # regulation amplifier
     "xmt":    ("pfet", 10.0, 2.0, 35, "cs", "VBP", "VDD"),
     "xmp1":   ("pfet_lvt", 10.0, 0.35, 30, "y", "IN", "cs"),
     "xmp2":   ("pfet_lvt", 10.0, 0.35, 30, "x", "vreff", "cs"),
-    "xmn3":   ("nfet_lvt", 9.0, 1.0, 10, "y", "y", "VSS"),
-    "xmn4":   ("nfet_lvt", 9.0, 1.0, 10, "x", "x", "VSS"),
-    "xmn5":   ("nfet_lvt", 9.0, 1.0, 10, "g", "x", "VSS"),
-    "xmn6":   ("nfet_lvt", 9.0, 1.0, 10, "pd7", "y", "VSS"),
-    "xmp7":   ("pfet", 10.0, 1.0, 8, "pd7", "pd7", "VDD"),
-    "xmp8":   ("pfet", 10.0, 1.0, 8, "g", "pd7", "VDD"),
+    "xmbx":   ("nfet", 10.0, 2.0, 10, "x", "vbnf", "VSS"),
+    "xmby":   ("nfet", 10.0, 2.0, 10, "y", "vbnf", "VSS"),
+    "xmn3":   ("nfet_lvt", 10.0, 1.0, 6, "y", "y", "VSS"),
+    "xmn4":   ("nfet_lvt", 10.0, 1.0, 6, "x", "x", "VSS"),
+    "xmn5":   ("nfet_lvt", 10.0, 1.0, 6, "g", "x", "VSS"),
+    "xmn6":   ("nfet_lvt", 10.0, 1.0, 6, "pd7", "y", "VSS"),
+    "xmp7":   ("pfet", 8.0, 1.0, 3, "pd7", "pd7", "VDD"),
+    "xmp8":   ("pfet", 8.0, 1.0, 3, "g", "pd7", "VDD"),
+    "xcg":    ("mim", 30.0, 27.0, 4, "g", "VSS"),
     # M1 gate clamp
     "xmpcl":  ("pfet", 5.0, 2.0, 1, "vcl", "VBP", "VDD"),
     "xmr2":   ("nfet_lvt", 8.0, 0.5, 8, "vcl", "vcl", "nr"),
@@ -75,7 +85,7 @@ RCG = {
     "xmcl":   ("nfet_lvt", 8.0, 0.5, 4, "vdda", "vcl", "g"),
     # class-AB sink
     "xmfs":   ("pfet", 5.0, 2.0, 5, "f", "VBP", "VDD"),
-    "xmf":    ("nfet_lvt", 10.0, 0.15, 16, "f", "g", "IN"),
+    "xmf":    ("nfet_lvt", 10.0, 0.15, 24, "f", "g", "IN"),
     "xmfo":   ("nfet", 10.0, 0.15, 2, "vdda", "f", "fs"),
     "xmfos":  ("nfet", 5.0, 2.0, 2, "fs", "vbnf", "VSS"),
     "xmab":   ("nfet_lvt", 10.0, 0.15, 40, "IN", "fs", "VSS"),
@@ -88,25 +98,20 @@ RCG = {
     "xpd_fs": ("nfet", 1.0, 0.15, 1, "fs", "PD", "VSS"),
     "xpd_cl": ("nfet", 1.0, 0.15, 1, "vcl", "PD", "VSS"),
     "xpd_7":  ("pfet", 1.0, 0.15, 1, "pd7", "pdb", "VDD"),
-    # filters and compensation
-    "xrref":  ("res", 0.69, 32.0, "VREF", "vreff"),
-    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
-    "xcref":  ("mim", 30.0, 30.0, 1, "vreff"),
-    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf"),
-    "xcg":    ("mim", 30.0, 30.0, 4, "g"),
 }
-
-# Rows of the rcg, bottom to top. Each row: (rail, [units]); a unit is
-# (device, fingers) or ("DUM", fingers, W, L) for a dummy. Matched groups:
-# M1 and MF (ratio 5:4) A B A B A B A B A, with MR1 (M1's replica) beside
-# them; the pair ABBA x3; the pair's loads and their mirror outputs (n3 n4 n5
-# n6) ABCD DCBA; the turn-round mirror ABBA; MCL around MR2 (same Vgs); the
-# tail in two rows of one device.
+# Matched groups: M1 and MF (5:4) A B A B A B A B A, with MR1 (M1's replica)
+# beside them; the pair A B B A three times; the bleed sinks A B B A; the
+# pair's loads and their mirror outputs (n3 n4 n5 n6) A B C D D C B A; the
+# turn-round mirror (three fingers each) A B B - A A B about a dummy; MCL
+# around MR2 (same Vgs); the tail in two rows of one device.
 RCG_ROWS = [
-    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbc", 3), ("xmbr", 1),
-             ("xmb", 5), ("DUM", 1, 11.25, 2.0)]),
-    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 5), ("xmbr", 1), ("xmbc", 3),
-             ("xmb", 5), ("DUM", 1, 11.25, 2.0)]),
+    ("RES", ["DUM", "xrref", "xrbn", "DUM"]),
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 8), ("xmbc", 3), ("xmb", 7),
+             ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 1, 11.25, 2.0), ("xmb", 7), ("xmbc", 3), ("xmb", 8),
+             ("DUM", 1, 11.25, 2.0)]),
+    ("VSS", [("DUM", 1, 10.0, 2.0), ("xmbx", 5), ("xmby", 5), ("xmby", 5),
+             ("xmbx", 5), ("DUM", 1, 10.0, 2.0)]),
     ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
              ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2),
              ("xmfos", 2)]),
@@ -114,101 +119,75 @@ RCG_ROWS = [
              ("xmab", 10), ("xmab", 10), ("DUM", 2, 10.0, 0.15),
              ("DUM", 1, 8.0, 0.5), ("xmcl", 2), ("xmr2", 8), ("xmcl", 2),
              ("DUM", 1, 8.0, 0.5)]),
-    ("VSS", [("DUM", 2, 10.0, 0.15), ("xm1", 4), ("xmf", 4), ("xm1", 4),
-             ("xmf", 4), ("xm1", 4), ("xmf", 4), ("xm1", 4), ("xmf", 4),
-             ("xm1", 4), ("DUM", 2, 10.0, 0.15),
-             ("xmr1", 6), ("DUM", 2, 10.0, 0.15), ("xmcr", 14), ("xmcr", 14),
-             ("DUM", 2, 10.0, 0.15)]),
-    ("VSS", [("DUM", 1, 9.0, 1.0), ("xmn3", 5), ("xmn4", 5), ("xmn5", 5),
-             ("xmn6", 5), ("xmn6", 5), ("xmn5", 5), ("xmn4", 5), ("xmn3", 5),
-             ("DUM", 1, 9.0, 1.0)]),
+    ("VSS", [("DUM", 2, 10.0, 0.15), ("xm1", 6), ("xmf", 6), ("xm1", 6),
+             ("xmf", 6), ("xm1", 6), ("xmf", 6), ("xm1", 6), ("xmf", 6),
+             ("xm1", 6), ("DUM", 2, 10.0, 0.15),
+             ("xmr1", 6), ("DUM", 2, 10.0, 0.15)]),
+    ("VSS", [("DUM", 1, 10.0, 1.0), ("xmn3", 3), ("xmn4", 3), ("xmn5", 3),
+             ("xmn6", 3), ("xmn6", 3), ("xmn5", 3), ("xmn4", 3), ("xmn3", 3),
+             ("DUM", 1, 10.0, 1.0)]),
     ("VDD", [("DUM", 2, 10.0, 0.35), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5),
              ("xmp1", 5), ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
              ("xmp1", 5), ("xmp2", 5), ("xmp2", 5), ("xmp1", 5),
              ("DUM", 2, 10.0, 0.35)]),
     ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 18), ("DUM", 1, 10.0, 2.0)]),
     ("VDD", [("DUM", 1, 10.0, 2.0), ("xmt", 17), ("DUM", 1, 10.0, 2.0)]),
-    ("VDD", [("DUM", 1, 10.0, 1.0), ("xmp7", 4), ("xmp8", 4), ("xmp8", 4),
-             ("xmp7", 4), ("DUM", 1, 10.0, 1.0),
+    ("VDD", [("DUM", 1, 8.0, 1.0), ("xmp7", 1), ("xmp8", 2),
+             ("DUM", 1, 8.0, 1.0), ("xmp7", 2), ("xmp8", 1),
+             ("DUM", 1, 8.0, 1.0),
              ("xhdr", 4), ("xmfs", 5), ("xmpcl", 1),
              ("xpdi_p", 1), ("xpd_g", 1), ("xpd_7", 1)]),
 ]
-# Poly resistors: rows of them side by side, a dummy at each end; MIM grid, rows of
-# (device, count) left to right, bottom row first.
-RCG_RES = [["DUM", "xrref", "xrbn", "DUM"]]
-RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcbn", 2)], [("xcbn", 1), ("xcref", 1)]]
+RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcbn", 2)],
+           [("xcbn", 1), ("xcref", 1)]]
 
-TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBN", "VBP", "VBC",
-             "VBL", "IREP"]
+TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBP", "VBC", "VBL"]
 TIA = {
-    "xhdr":   ("pfet", 10.0, 0.15, 10, "vm", "PD", "VDD"),
+    "xhdr":   ("pfet", 10.0, 0.15, 15, "vm", "PD", "VDD"),
     "xpdi_p": ("pfet", 1.0, 0.15, 1, "pdb", "PD", "VDD"),
     "xpdi_n": ("nfet", 0.5, 0.15, 1, "pdb", "PD", "VSS"),
-    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
-    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf"),
-    # main mirror: twenty input and ten output devices 5/0.5 (xmpa*, xmpb*)
-    "xmpa":   ("pfet_lvt", 5.0, 0.5, 20, "a", "IIN", "vm"),
-    "xmca":   ("pfet_lvt", 10.0, 0.35, 30, "IIN", "VBC", "a"),
-    "xmpb":   ("pfet_lvt", 5.0, 0.5, 10, "b", "IIN", "vm"),
-    "xmcb":   ("pfet_lvt", 10.0, 0.35, 15, "VOUT", "VBC", "b"),
-    # I_SUB: twenty 3.4/1 devices on the servo's line (xmsub*)
-    "xmsub":  ("nfet", 3.4, 1.0, 20, "VOUT", "vsubf", "VSS"),
-    "xcsub":  ("mim", 30.0, 30.0, 2, "vsubf"),
-    "xrl":    ("res", 1.41, 8.1, "VOUT", "VSS"),
-    # baseline replica (xmpar1-2, xmsubr1-2, xrlr1-10)
-    "xmpar":  ("pfet_lvt", 5.0, 0.5, 2, "rd", "IREP", "vm"),
-    "xmcar":  ("pfet_lvt", 10.0, 0.35, 3, "IREP", "VBC", "rd"),
-    "xmpbr":  ("pfet_lvt", 5.0, 0.5, 1, "rb", "IREP", "vm"),
-    "xmcbr":  ("pfet_lvt", 7.5, 0.35, 2, "vru", "VBC", "rb"),
-    "xmsubr": ("nfet", 3.4, 1.0, 2, "vru", "vsubf", "VSS"),
-    "xrlr1":  ("res", 1.41, 8.1, "vru", "rl1"),
-    "xrlr2":  ("res", 1.41, 8.1, "rl1", "rl2"),
-    "xrlr3":  ("res", 1.41, 8.1, "rl2", "rl3"),
-    "xrlr4":  ("res", 1.41, 8.1, "rl3", "rl4"),
-    "xrlr5":  ("res", 1.41, 8.1, "rl4", "rl5"),
-    "xrlr6":  ("res", 1.41, 8.1, "rl5", "rl6"),
-    "xrlr7":  ("res", 1.41, 8.1, "rl6", "rl7"),
-    "xrlr8":  ("res", 1.41, 8.1, "rl7", "rl8"),
-    "xrlr9":  ("res", 1.41, 8.1, "rl8", "rl9"),
-    "xrlr10": ("res", 1.41, 8.1, "rl9", "VSS"),
-    "xrrf":   ("res", 0.69, 48.0, "vru", "VREP"),
-    "xcrf":   ("mim", 30.0, 30.0, 1, "VREP"),
-    # baseline servo
+    # mirror, K = 1/2, and its cascodes
+    "xmpa":   ("pfet_lvt", 5.0, 0.5, 30, "a", "IIN", "vm"),
+    "xmca":   ("pfet_lvt", 10.0, 0.35, 44, "IIN", "VBC", "a"),
+    "xmpb":   ("pfet_lvt", 5.0, 0.5, 15, "b", "IIN", "vm"),
+    "xmcb":   ("pfet_lvt", 10.0, 0.35, 22, "vl", "VBC", "b"),
+    # load and output coupling
+    "xrl":    ("res", 1.41, 8.1, "vl", "VSS"),
+    "xcc":    ("mim", 22.0, 22.0, 1, "vl", "VOUT"),
+    "xrcc":   ("res", 0.69, 10.0, "VOUT", "VREP"),
+    # VREP: VBL filtered and buffered
     "xrt1":   ("res", 0.69, 32.0, "VBL", "vtgt"),
-    "xct":    ("mim", 30.0, 30.0, 1, "vtgt"),
-    "xmst":   ("pfet", 5.0, 2.0, 1, "vst", "VBP", "VDD"),
-    "xmsp1":  ("pfet_lvt", 4.0, 1.0, 1, "sd1", "vru", "vst"),
-    "xmsp2":  ("pfet_lvt", 4.0, 1.0, 1, "vsubf", "vtgt", "vst"),
-    "xmsn1":  ("nfet", 2.0, 2.0, 1, "sd1", "sd1", "VSS"),
-    "xmsn2":  ("nfet", 2.0, 2.0, 1, "vsubf", "sd1", "VSS"),
-    "xpd_s":  ("nfet", 1.0, 0.15, 1, "vsubf", "PD", "VSS"),
+    "xct":    ("mim", 30.0, 30.0, 1, "vtgt", "VSS"),
+    "xmbt":   ("pfet", 5.0, 2.0, 12, "vbt", "VBP", "VDD"),
+    "xmbp1":  ("pfet_lvt", 10.0, 1.0, 6, "bd1", "vtgt", "vbt"),
+    "xmbp2":  ("pfet_lvt", 10.0, 1.0, 6, "VREP", "VREP", "vbt"),
+    "xmbn1":  ("nfet_lvt", 10.0, 1.0, 12, "bd1", "bd1", "VSS"),
+    "xmbn2":  ("nfet_lvt", 10.0, 1.0, 12, "VREP", "bd1", "VSS"),
+    "xcdec":  ("mim", 50.0, 50.0, 1, "VREP", "VSS"),
+    # power-down
+    "xpd_r":  ("nfet", 1.0, 0.15, 1, "VREP", "PD", "VSS"),
 }
-# Rows of the tia, bottom to top, in the order that keeps VOUT (cascode, I_SUB,
-# R_L) and IIN (mirror gates, cascode) on adjacent rows. The main mirror's
-# input and output devices
-# A B A | A B A with the replica's (1/10) at the centre; the cascodes the same
-# way; I_SUB with the replica's two devices at its centre; R_L at the centre
-# of its ten-fold replica chain, which meanders (NAME^ is drawn flipped).
+# Bottom to top, so that vl (cascode, R_L, C_C) and VOUT (C_C, R_C) stay
+# short: R_L and R_C, the cascodes, the mirror, the header; the VREP buffer
+# above. Mirror input and output A B A A B A A B A (units of 5 fingers);
+# cascodes A B A A B A (units of 11); the buffer's pair and its loads A B B A.
 TIA_ROWS = [
-    ("VDD", [("xhdr", 10), ("xpdi_p", 1), ("xmst", 1)]),
+    ("RES", ["DUM", "xrl", "DUM", "xrcc", "DUM"]),
+    ("VDD", [("DUM", 1, 10.0, 0.35), ("xmca", 11), ("xmcb", 11),
+             ("xmca", 11), ("xmca", 11), ("xmcb", 11), ("xmca", 11),
+             ("DUM", 1, 10.0, 0.35)]),
     ("VDD", [("DUM", 2, 5.0, 0.5), ("xmpa", 5), ("xmpb", 5), ("xmpa", 5),
-             ("xmpar", 1), ("xmpbr", 1), ("xmpar", 1),
-             ("xmpa", 5), ("xmpb", 5), ("xmpa", 5), ("DUM", 2, 5.0, 0.5)]),
-    ("VDD", [("DUM", 1, 10.0, 0.35), ("xmca", 8), ("xmcb", 8), ("xmca", 7),
-             ("xmcar", 3), ("xmcbr", 2), ("xmca", 7), ("xmcb", 7),
-             ("xmca", 8), ("DUM", 1, 10.0, 0.35),
-             ("DUM", 1, 4.0, 1.0), ("xmsp1", 1), ("xmsp2", 1),
-             ("DUM", 1, 4.0, 1.0)]),
-    ("VSS", [("DUM", 2, 3.4, 1.0), ("xmsub", 10), ("xmsubr", 2),
-             ("xmsub", 10), ("DUM", 2, 3.4, 1.0),
-             ("DUM", 1, 2.0, 2.0), ("xmsn1", 1), ("xmsn2", 1),
-             ("DUM", 1, 2.0, 2.0), ("xpdi_n", 1), ("xpd_s", 1)]),
+             ("xmpa", 5), ("xmpb", 5), ("xmpa", 5), ("xmpa", 5),
+             ("xmpb", 5), ("xmpa", 5), ("DUM", 2, 5.0, 0.5)]),
+    ("VDD", [("xhdr", 15), ("xpdi_p", 1), ("xmbt", 12)]),
+    ("VDD", [("DUM", 1, 10.0, 1.0), ("xmbp1", 3), ("xmbp2", 3),
+             ("xmbp2", 3), ("xmbp1", 3), ("DUM", 1, 10.0, 1.0)]),
+    ("VSS", [("DUM", 1, 10.0, 1.0), ("xmbn1", 6), ("xmbn2", 6),
+             ("xmbn2", 6), ("xmbn1", 6), ("DUM", 1, 10.0, 1.0)]),
+    ("VSS", [("xpdi_n", 1), ("xpd_r", 1)]),
+    ("RES", ["DUM", "xrt1", "DUM"]),
 ]
-TIA_RES = [["DUM", "xrlr1", "xrlr2^", "xrlr3", "xrlr4^", "xrlr5", "xrl",
-            "xrlr6^", "xrlr7", "xrlr8^", "xrlr9", "xrlr10^", "DUM"],
-           ["DUM", "xrbn", "xrt1", "xrrf", "DUM"]]
-TIA_MIM = [[("xcsub", 2)], [("xcbn", 2)], [("xcbn", 1), ("xcrf", 1)],
-           [("xct", 1)]]
+TIA_MIM = [[("xcc", 1), ("xct", 1)], [("xcdec", 1)]]
 
 # =============================================================================
 # Layers, by name from the kit's layer properties
@@ -255,7 +234,7 @@ UNIT_GAP = 0.60  # diffusion to diffusion between units
 RING_W = 0.34    # tap ring width
 RING_GAP = 0.70  # ring to devices
 SPINE_W = 0.6
-NEAR = ("VOUT", "IIN", "IOUT")   # nets whose capacitance sets the edge
+NEAR = ("vl", "VOUT", "IIN", "IOUT")   # nets whose capacitance sets the edge
 SPINE_P = 1.3
 
 
@@ -516,23 +495,30 @@ class Builder:
                 base = n.rstrip("^")
                 _, rw, rl, a, b = self.table[base]
                 items.append((base, b, a) if n.endswith("^") else (base, a, b))
-        real = [self.table[n] for (n, a, b) in items if n != "DUM"]
-        w = max(r[1] for r in real)
-        l = max(r[2] for r in real)
-        pitch = w + 2.2
+        # sizes: a dummy takes its right neighbour's (the last, its left)
+        sizes = []
+        for i, (n, a, b) in enumerate(items):
+            if n != "DUM":
+                sizes.append((self.table[n][1], self.table[n][2]))
+                continue
+            nb = [items[j][0] for j in list(range(i + 1, len(items)))
+                  + list(range(i - 1, -1, -1)) if items[j][0] != "DUM"][0]
+            sizes.append((self.table[nb][1], self.table[nb][2]))
+        l = max(sz[1] for sz in sizes)
         n_down = len({b for (n, a, b) in items})
         ring_y1 = self.y + 0.6 + n_down * TRACK_P + 0.3
         yb = ring_y1 + RING_W + 0.9 + 2.08   # bottom of the body
-        x0 = RING_W + 1.5
+        x = RING_W + 1.5
         xs = []
+        edges = []
         for i, (n, a, b) in enumerate(items):
-            if n == "DUM":
-                rw, rl = w, l
-            else:
-                rw, rl = self.table[n][1], self.table[n][2]
-                assert abs(rw - w) < 1e-9, "resistors of one row: one width"
+            rw, rl = sizes[i]
+            if n != "DUM":
                 self.used[n] = 1
-            xc = x0 + i * pitch + pitch / 2
+            pitch = rw + 2.2
+            xc = x + pitch / 2
+            edges.append((x, x + pitch))
+            x += pitch
             xs.append(xc)
             h = rw / 2
             yt = yb + rl
@@ -551,8 +537,8 @@ class Builder:
                        yz - 0.01, 0.17, 0.19)
                 c.box("m1", xc - h + 0.05, ya - 0.055, xc + h - 0.05, yz + 0.05)
                 terms.add(xc, (yz if side == "up" else ya), net, side)
-        xl = xs[0] - pitch / 2 + 0.3
-        xr = xs[-1] + pitch / 2 - 0.3
+        xl = edges[0][0] + 0.3
+        xr = edges[-1][1] - 0.3
         c.box("rpm", xl, yb - 2.28, xr, yb + l + 2.28)
         c.box("npc", xl, yb - 2.175, xr, yb + l + 2.175)
         rx1, rx2 = xl - 0.5, xr + 0.5
@@ -586,7 +572,8 @@ class Builder:
         for row in mim_rows:
             for (name, count) in row:
                 mims.append(name)
-        mim_nets = sorted({self.table[m][4] for m in mims})
+        mim_nets = sorted({self.table[m][4] for m in mims}
+                          | {self.table[m][5] for m in mims} - {"VSS"})
         # a net on one track only, not a port, stays local: no spine
         local = {n for n, lst in nets.items() if len(lst) == 1
                  and n not in self.ports and n not in mim_nets}
@@ -622,46 +609,75 @@ class Builder:
                 else:
                     c.via2(sx, y)
                 ys.setdefault(n, []).append(y)
-        # MIM capacitors
+        # MIM capacitors: a grid to the right of the channel, each grid row
+        # as tall as its tallest cap; one third-metal bottom plate on VSS
+        # (joined to VSS's spine) under all caps whose bottom is VSS, and a
+        # plate of its own, cut out of it, for a cap whose bottom is a signal.
+        # Each top plate (and each own bottom plate, through a via3 row on its
+        # margin) rises on fourth metal into the gap above its grid row and
+        # runs left to its spine; caps of one group are bridged.
         top_y = self.y
         if mims:
-            w, l = self.table[mims[0]][1], self.table[mims[0]][2]
-            gx, gy = w + 4.0, l + 5.0
             px0 = ch_right + 1.0
             py0 = 2.0
-            ncol = max(sum(cnt for _, cnt in r) for r in mim_rows)
-            plate = (spine_x["VSS"][0], py0 - 1.0,
-                     px0 + ncol * gx, py0 + len(mim_rows) * gy)
-            c.box("m3", *plate)
-            ys.setdefault("VSS", []).extend([plate[1] + 0.5, plate[3] - 0.5])
+            vss_plate = db.Region()
+            holes = db.Region()
+            cy0 = py0
+            right = px0
             for r, row in enumerate(mim_rows):
-                k = 0
-                for gi, (name, count) in enumerate(row):
-                    net = self.table[name][4]
+                caps = []
+                cx = px0 + 1.0
+                for (name, count) in row:
+                    _, w, l, _m, top, bot = self.table[name]
                     for i in range(count):
-                        cx = px0 + k * gx + 1.0
-                        cy = py0 + r * gy + 1.0
-                        c.box("capm", cx, cy, cx + w, cy + l)
-                        c.box("m4", cx + 0.195, cy + 0.195, cx + w - 0.195,
-                              cy + l - 0.195)
-                        c.cuts("via3", cx + 0.3, cy + 0.3, cx + w - 0.3,
-                               cy + l - 0.3, 0.2, 0.2)
-                        if i > 0:   # bridge to the previous one
-                            c.box("m4", cx - (gx - w) - 0.3, cy + l / 2 - 1.0,
-                                  cx + 0.195, cy + l / 2 + 1.0)
-                        k += 1
+                        caps.append((name, cx, cy0 + 1.0, w, l, top, bot, i))
+                        cx += w + 4.0
                     self.used[name] = self.used.get(name, 0) + count
-                    # strap: from the group's first cap up into the gap above
-                    # its grid row, then left to the spine
-                    gx0 = px0 + (k - count) * gx + 1.0
-                    sy = py0 + r * gy + 1.0 + l + 1.5 + 1.6 * gi
+                hmax = max(cp[4] for cp in caps)
+                risers = []   # (x, y from, net)
+                for (name, cx, cy, w, l, top, bot, i) in caps:
+                    c.box("capm", cx, cy, cx + w, cy + l)
+                    c.box("m4", cx + 0.195, cy + 0.195, cx + w - 0.195,
+                          cy + l - 0.195)
+                    c.cuts("via3", cx + 0.3, cy + 0.3, cx + w - 0.3,
+                           cy + l - 0.3, 0.2, 0.2)
+                    if i > 0:   # bridge to the previous cap of the group
+                        c.box("m4", cx - 4.0 - 0.3, cy + l / 2 - 1.0,
+                              cx + 0.195, cy + l / 2 + 1.0)
+                    else:
+                        risers.append((cx + 2.0, cy + l - 1.0, top))
+                    if bot == "VSS":
+                        continue
+                    # own bottom plate with a via3 row 1.3 um above the cap
+                    pl = (cx - 0.6, cy - 0.6, cx + w + 0.6, cy + l + 1.8)
+                    c.box("m3", *pl)
+                    holes.insert(db.Box(*[int(round(v * 1000)) for v in
+                                          (pl[0] - 1.5, pl[1] - 1.5,
+                                           pl[2] + 1.5, pl[3] + 1.5)]))
+                    vy = cy + l + 1.3
+                    c.cuts("via3", cx + w / 2 + 0.5, vy - 0.1, cx + w - 0.5,
+                           vy + 0.1, 0.2, 0.2)
+                    c.box("m4", cx + w / 2 + 0.4, vy - 0.25, cx + w - 0.4,
+                          vy + 0.25)
+                    risers.append((cx + w / 2 + 1.0, vy - 0.25, bot))
+                gap0 = cy0 + 1.0 + hmax + 1.8 + 1.5
+                for k, (rx, ry, net) in enumerate(sorted(risers)):
+                    sy = gap0 + 1.6 * k
                     sx, wdt = spine_x[net]
-                    c.box("m4", gx0 + 2.0, py0 + r * gy + 1.0 + l - 1.0,
-                          gx0 + 3.0, sy + 0.5)
-                    c.box("m4", sx - 0.3, sy - 0.5, gx0 + 3.0, sy + 0.5)
+                    c.box("m4", rx, ry, rx + 1.0, sy + 0.5)
+                    c.box("m4", sx - 0.3, sy - 0.5, rx + 1.0, sy + 0.5)
                     c.via3(sx, sy)
                     ys.setdefault(net, []).append(sy)
-            top_y = max(top_y, plate[3] + 2.0)
+                row_top = gap0 + 1.6 * len(risers)
+                right = max([right] + [cp[1] + cp[3] + 1.5 for cp in caps])
+                cy0 = row_top
+            vss_plate.insert(db.Box(*[int(round(v * 1000)) for v in
+                                      (spine_x["VSS"][0], py0 - 1.0, right,
+                                       cy0)]))
+            vss_plate -= holes
+            c.c.shapes(c.L("m3")).insert(vss_plate)
+            ys.setdefault("VSS", []).extend([py0 - 0.5, cy0 - 0.5])
+            top_y = max(top_y, cy0 + 2.0)
         # spines
         for n in order:
             sx, wdt = spine_x[n]
@@ -680,13 +696,14 @@ class Builder:
         c.box("boundary", bb.left, bb.bottom, bb.right, bb.top)
 
 
-def build(table, rows, res, mims, ports, name, layout):
+def build(table, rows, mims, ports, name, layout):
     cell = Cell(layout, name)
     b = Builder(cell, table, ports)
-    for rail, units in rows:
-        b.mos_row(rail, units)
-    for names in res:
-        b.res_row(names, "VSS")
+    for kind, units in rows:
+        if kind == "RES":
+            b.res_row(units, "VSS")
+        else:
+            b.mos_row(kind, units)
     b.check()
     b.finish(mims)
     for n, v in table.items():
@@ -698,12 +715,12 @@ def build(table, rows, res, mims, ports, name, layout):
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
     os.makedirs(out, exist_ok=True)
-    for name, table, rows, res, mims, ports in (
-            ("rcg", RCG, RCG_ROWS, RCG_RES, RCG_MIM, RCG_PORTS),
-            ("tia", TIA, TIA_ROWS, TIA_RES, TIA_MIM, TIA_PORTS)):
+    for name, table, rows, mims, ports in (
+            ("rcg", RCG, RCG_ROWS, RCG_MIM, RCG_PORTS),
+            ("tia", TIA, TIA_ROWS, TIA_MIM, TIA_PORTS)):
         ly = db.Layout()
         ly.dbu = 0.001
-        build(table, rows, res, mims, ports, name, ly)
+        build(table, rows, mims, ports, name, ly)
         path = os.path.join(out, name + ".gds")
         ly.write(path)
         print("wrote", path)
