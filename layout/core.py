@@ -21,9 +21,14 @@ Layout style, the same for both cells:
   LVS drops it) at each end. Each row sits in its own guard ring: a p+ tap
   ring on VSS for nfet rows, an n+ tap ring in the n-well on VDD for pfet rows.
 - Tracks end on vertical third-metal spines in a channel on the right; ports
-  are labelled on their spines. VSS's spine is the rightmost, and the MIM
-  capacitors' common bottom plate (third metal, VSS) joins it; their top
-  plates (fourth metal) reach their spines by fourth-metal straps.
+  are labelled on their spines (met3.pin and met3.label). A net on one track
+  that is no port stays local. VSS's spine is the rightmost, and the MIM
+  capacitors' common bottom plate (third metal, VSS) joins it; a cap whose
+  bottom plate is a signal (the tia's C_C) has a plate of its own cut out of
+  it. Top plates (fourth metal) reach their spines by fourth-metal straps.
+- Poly resistors stand upright in rows inside a p+ ring, with dummies of
+  their neighbour's size at the ends; heads as the kit's generator draws them
+  (0.19 x 2.0 um contacts), the poly.res marker exactly l long.
 - No router: rows, unit order, track order and cap placement are explicit
   below, and the device table holds every size so that it can follow the
   netlists (the script stops if a row does not use a device's fingers
