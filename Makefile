@@ -1,7 +1,7 @@
 # YANTOR build.  Run from the project's root.
 #   make rtl    Icarus image of the sequencer's d_cosim shell (build/seq_cosim.vvp)
 #   make layout the drawn core, build/layout/rcg.gds and tia.gds (layout/core.py)
-#   make layout-plots  docs/plots/core_rcg.png and core_tia.png from those GDS
+#   make layout-plots  doc/plots/core_rcg.png and core_tia.png from those GDS
 #   make test   unit tests of the measurement code (tools/)
 #   make estimate  the main job: input resistance, slope, .noise output noise
 #               and jitter at the typical corner, labelled as an estimate
@@ -41,8 +41,8 @@ $(LAYOUT_GDS) &: layout/core.py
 
 # Small pictures of the drawn cells for the docs (committed).
 layout-plots: $(LAYOUT_GDS)
-	@mkdir -p docs/plots
-	for c in rcg tia; do $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=docs/plots/core_$$c.png; done
+	@mkdir -p doc/plots
+	for c in rcg tia; do $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=doc/plots/core_$$c.png; done
 
 # Python packages the tools and tests import (numpy, pytest), installed only
 # when missing

@@ -1,25 +1,46 @@
-YANTOR stab: loop gain of the regulation loop at M1's gate (Tian), 0 and 10 nH
-* The loop is broken at M1's gate by the rcg's probe: vlb (series, + on the
-* M1 side) and ilb (current into the M1 side). Run 1: vlb AC 1; run 2: ilb
-* AC 1. With vb1 = v(M1 gate) and i1 = current through vlb towards M1 in
-* run 1, and vb2 = v(M1 gate) in run 2, the return ratio is
-*   T = (vb1 - vb1^2 - i1 vb2) / (vb1^2 + i1 vb2)
-* (loading on both sides included). pm_deg = 180 + phase(T) at |T| = 1; the
-* row takes the worse of the two inductances. gm_db: -|T| in dB where the
-* phase of T reaches -180 degrees (the gain margin), or 99 if it never does.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+YANTOR stab: regulation loop gain from the closed-loop follower response, 0 and 10 nH
+* The loop holds IN at the rcg's filtered reference vreff: IN follows vreff
+* with H = T / (1 + T), T the loop gain, because the amplifier's pair sees
+* only v(vreff) - v(IN). An AC source in the VREF line between bias and rcg
+* drives vreff; T = H / (1 - H) with H = v(IN) / v(xrcg.vreff). No probe
+* sits inside the rcg, so the bench runs on the drawn and extracted cell
+* too. (Against Tian's method at M1's gate on the schematic, this reads
+* 1.2-1.5 deg lower at tt, ff -40 C and ss 125 C: doc/failures.md, "Stability bench".)
+* pm_deg = 180 + phase(T) at |T| = 1, the worse of the two inductances;
+* gm_db = -|T| in dB where T's phase reaches -180 deg (99 if it never does);
+* fu_mhz: the unity-gain frequency at 10 nH.
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
 .include ../ip/disc.sp
 .include ../ip/drv.sp
-.include ../ip/yantor.sp
 .include lib/sipm.sp
-.param vdd=1.8 npe=0 tpe=30n lser=10n dv=0.2
-.param npe2=0 tpe2=1 npe3=0 tpe3=2
+.include lib/vthdac.sp
+.param vdd=1.8 lser=10n dv=0.004
 vpd   PD   0 0
 vmask MASK 0 0
-.include lib/channel.sp
+
+* ---- the channel of ip/yantor.sp, with the source in VREF's line -----------
+vdd   VDD  0 {vdd}
+vddd  VDDD 0 {vdd}
+vk    K 0 28
+xsipm A K sipm npe=0 tpe=1u npe2=0 tpe2=1 npe3=0 tpe3=2
+lser  A PAD {max(lser, 1e-15)}
+cpad  PAD 0 1p
+xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
+xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
+vprobe PAD IN dc 0
+xbias VDD 0 PD vbn vbp vbc vref vbl bias
+vinj  vref vrefr dc 0 ac 1
+xrcg  VDD 0 PD IN iout vbn vbp vbc vrefr rcg
+xtia  VDD 0 PD iout vout VREP vbp vbc vbl tia
+xdisc VDD 0 PD vout VTH vbn vbp hit disc
+xdrv  VDDD 0 MASK hit OUT drv
+evth  vthx 0 VREP 0 1
+vdv   vthx vthd dc {dv}
+rdac  vthd VTH {rdac}
+cdac  VTH 0 {cdac}
+cout  OUT 0 0.5p
 
 .control
 set num_threads=1
@@ -29,17 +50,9 @@ let fu_10nh = 0
 let pass = 0
 foreach lval 10e-9 1e-15
   alter lser = $lval
-  alter @v.xdut.xrcg.vlb[acmag] = 1
-  alter @i.xdut.xrcg.ilb[acmag] = 0
   ac dec 50 1e4 1e10
-  let vb1 = v(xdut.xrcg.gm1)
-  let i1 = -i(v.xdut.xrcg.vlb)
-  set p1 = $curplot
-  alter @v.xdut.xrcg.vlb[acmag] = 0
-  alter @i.xdut.xrcg.ilb[acmag] = 1
-  ac dec 50 1e4 1e10
-  let vb2 = v(xdut.xrcg.gm1)
-  let tl = ({$p1}.vb1 - {$p1}.vb1*{$p1}.vb1 - {$p1}.i1*vb2)/({$p1}.vb1*{$p1}.vb1 + {$p1}.i1*vb2)
+  let hcl = v(IN)/v(xrcg.vreff)
+  let tl = hcl/(1 - hcl)
   let tmag = mag(tl)
   let tph = 180/pi*cph(tl)
   meas ac fu when tmag=1 fall=1

@@ -15,17 +15,15 @@ xhdr   vdda  PD   VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4 ad=5.8 a
 * VREF: 16 k x 1.8 pF with the divider's 38 k: 100 ns
 xrref  VREF  vreff VSS     sky130_fd_pr__res_high_po  w=0.69 l=32
 xcref  vreff VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=30
-* sink gate: VBN's noise times MB's gm stays out of IN
-xrbn   VBN   vbnf VSS      sky130_fd_pr__res_high_po  w=0.69 l=32
-xcbn   vbnf  VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=30 m=3
+* sink gate: 6 k into the sinks' own 9.6 pF of gate, 85 ns, so that the
+* sinks settle to 0.1% by READY; the output's high-pass removes VBN's
+* noise below the filter's corner
+xrbn   VBN   vbnf VSS      sky130_fd_pr__res_high_po  w=0.69 l=12
 
 * ---- input branch, I_B = 675 uA at tt -----------------------------------------
 * M1: 14 mS at 2.3 uA/um, gate near 0.96 V at tt; 1/gm1 sets |Zin| above
 * the loop's unity gain (D1)
-xm1    IOUT  gm1  IN  VSS  sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=309 ps=329
-* loop-break probe at M1's gate for the stab bench: 0 V and 0 A at rest
-vlb    gm1   g    dc 0 ac 0
-ilb    VSS   gm1  dc 0 ac 0
+xm1    IOUT  g    IN  VSS  sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=309 ps=329
 * I_B sink: 67.5 units of VBN (5/2 at 10 uA), 30 fingers of 11.25 um
 xmb    IN    vbnf VSS VSS  sky130_fd_pr__nfet_01v8     w=337.5 l=2 nf=30 ad=48.9 as=52.2 pd=346 ps=369
 * six more units: the 60 uA that the clamp replica (10 uA) and the class-AB
@@ -67,18 +65,12 @@ xmcl   vdda  vcl  g   VSS  sky130_fd_pr__nfet_01v8_lvt w=32  l=0.5 nf=4 ad=4.64 
 * sense MF = M1 / 1.25 on G, fed only 50 uA: at rest in triode, F a few mV
 * above IN; a large input lifts IN or drops G and F rises
 xmfs   f     VBP  VDD VDD  sky130_fd_pr__pfet_01v8     w=25  l=2 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
-xmf    f     gm1  IN  VSS  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=268
+xmf    f     g    IN  VSS  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=268
 * standard-Vt follower: FS a threshold below F, so the sink is off at rest
 xmfo   vdda  f    fs  VSS  sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 xmfos  fs    vbnf VSS VSS  sky130_fd_pr__nfet_01v8     w=10  l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 * sink: the 100-pe peak (about 6 mA) with FS near 0.8 V
 xmab   IN    fs   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=412 ps=432
-
-* ---- wire loads, estimated until drawn -------------------------------------------
-* IN: pad route and the 300 um M1, MB, MAB drains and sources
-cwin   IN    VSS  200f
-* G: M1's gate route and the clamp
-cwg    g     VSS  40f
 
 * ---- power-down --------------------------------------------------------------------
 xpd_in IN    PD   VSS VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -47,12 +47,6 @@ xmbn2  VREP  bd1  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=120 l=1 nf=12 ad=17.4 a
 * decoupling, 5 pF: the buffer's only pole
 xcdec  VREP  VSS           sky130_fd_pr__cap_mim_m3_1 w=50  l=50
 
-* ---- wire loads, estimated until drawn ---------------------------------------------
-* R_L node: mirror output drain route and R_L's contact end
-cwvl   vl    VSS  30f
-* coupled output: route to the discriminator
-cwvo   VOUT  VSS  15f
-
 * ---- power-down -------------------------------------------------------------------
 xpd_r  VREP  PD   VSS VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tia

@@ -64,9 +64,8 @@ RCG = {
     # local filters on VREF and VBN
     "xrref":  ("res", 0.69, 32.0, "VREF", "vreff"),
     "xcref":  ("mim", 30.0, 30.0, 1, "vreff", "VSS"),
-    "xrbn":   ("res", 0.69, 32.0, "VBN", "vbnf"),
-    "xcbn":   ("mim", 30.0, 30.0, 3, "vbnf", "VSS"),
-    # input branch (M1's gate is g: the loop-break probe vlb is 0 V)
+    "xrbn":   ("res", 0.69, 12.0, "VBN", "vbnf"),
+    # input branch
     "xm1":    ("nfet_lvt", 10.0, 0.15, 30, "IOUT", "g", "IN"),
     "xmb":    ("nfet", 11.25, 2.0, 30, "IN", "vbnf", "VSS"),
     "xmbc":   ("nfet", 5.0, 2.0, 6, "IN", "vbnf", "VSS"),
@@ -143,8 +142,7 @@ RCG_ROWS = [
              ("xhdr", 4), ("xmfs", 5), ("xmpcl", 1),
              ("xpdi_p", 1), ("xpd_g", 1), ("xpd_7", 1)]),
 ]
-RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcbn", 2)],
-           [("xcbn", 1), ("xcref", 1)]]
+RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcref", 1)]]
 
 TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBP", "VBC", "VBL"]
 TIA = {

@@ -1,8 +1,8 @@
 # Draws the PNG of a drawn cell with the kit's layer colours. Run by
 # `make layout-plots`, i.e. for each cell:
 #   klayout -zz -r layout/plot.py -rd gds=build/layout/rcg.gds \
-#       -rd png=docs/plots/core_rcg.png
-# (docs/plots/core_rcg.png and core_tia.png were drawn by that command.)
+#       -rd png=doc/plots/core_rcg.png
+# (doc/plots/core_rcg.png and core_tia.png were drawn by that command.)
 import os
 import pya
 

@@ -1,0 +1,280 @@
+=====================================
+YANTOR design document
+=====================================
+
+YANTOR is a hard macro for an automotive LiDAR receiver on SKY130, with
+1.8 V devices only, from 1.62 to 1.98 V and from -40 to 125 C: one SiPM
+timing channel with a regulated common-gate current-mode front end, a
+leading-edge discriminator, a CMOS driver and a wake-up sequencer. Its main
+figure is the single-photoelectron (1 pe, 160 fC) timing jitter. This is
+the project's own design document: the blocks, their ports, the budgets
+that share out the specification's limits, and the reasons for the
+topology. Comments in the netlists cite it by section title. The limits
+themselves are the specification's; the figures quoted here name the run
+that made them (section "Figures and runs").
+
+.. contents::
+   :depth: 1
+
+Signal path
+===========
+
+::
+
+                     +------+  VBN VBP VBC VREF VBL
+                     | bias |-----+--------------+--------------+
+                     +------+     |              |              |
+                                  v              v              v
+ SiPM anode -L-+-> IN +-----+ IOUT +---------+ VOUT +------+ HIT +-----+
+ pad 1 pF, ESD |      | rcg |----->|   tia   |----->| disc |---->| drv |--> OUT
+               |      | M1, |      | mirror  |  VTH>| pre- |     |latch|  0.5 pF
+               |      | OTA,|      | K = 1/2,|      | amp, |     |VDDD |
+               |      | AB  |      | R_L, CR |      | inv. |     +-----+
+               |      +-----+      | coupling|            ^ MASK     |
+               |                   +----+----+            |          |
+               |                        +--> VREP (pin) ---+ DAC     |
+ EN, CLK, RST_N --> seq (rtl/seq.sv) --PD--> all blocks --MASK------+
+                                     --READY--> READY
+
+The SiPM's anode current flows into IN, the source of the common-gate device
+M1. The sink MB pulls I_B out of IN, so M1 carries I_B - I_in, and the
+regulation amplifier holds IN at VREF (0.35 V). M1's drain feeds the
+low-voltage cascode PMOS mirror, whose output K (I_B - I_in) flows into R_L:
+the node VL falls with the signal. VL reaches the discriminator through a
+high-pass coupling (C_C, R_C to VREP): the discriminator's input VOUT rests
+at VREP exactly and follows VL's fast edges. HIT rises while VOUT < VTH; the
+system's threshold DAC sets VTH = VREP - dV. OUT follows HIT once MASK has
+been released with HIT low.
+
+Pins and block ports
+====================
+
+Macro pins: VDD (analog), VDDD (driver and logic), VSS, IN, VTH, VREP, EN,
+CLK, RST_N, OUT, READY. The analog top is ``ip/yantor.sp``,
+``.subckt yantor VDD VDDD VSS IN VTH VREP PD MASK OUT``; the bench wires the
+sequencer to PD and MASK. One block a file in ``ip/``:
+
+======  =========================================  =========================================
+block   ports                                      job
+======  =========================================  =========================================
+bias    VDD VSS PD VBN VBP VBC VREF VBL            beta multiplier, start-up re-armed by PD,
+                                                   one-shot wake boosts; VREF 0.35 V,
+                                                   VBL = 0.8 VREF (the threshold's level)
+rcg     VDD VSS PD IN IOUT VBN VBP VBC VREF        M1, I_B sink, regulation amplifier,
+                                                   M1-gate clamp, class-AB sink, filters
+tia     VDD VSS PD IIN VOUT VREP VBP VBC VBL       mirror K = 1/2, R_L, high-pass coupling,
+                                                   VREP buffer
+disc    VDD VSS PD INP INN VBN VBP HIT             folded-cascode preamplifier, two gain
+                                                   stages, ~1 mV hysteresis while HIT is high
+drv     VDDD VSS MASK IN OUT                       release latch (D9), driver into 0.5 pF
+seq     clk rst_n en -> pd mask ready              synchroniser, minimum sleep, wake count
+======  =========================================  =========================================
+
+VBC is listed on the rcg for symmetry with the plan and is not used there.
+Each block derives its own PD complement. Every VDD-VSS path keeps a
+standard-Vt device that is off in power-down (D12).
+
+Bias (bias)
+===========
+
+A beta multiplier (K = 4) with a res_high_po resistor sets I0 = 5 uA at tt.
+VBN and VBP are diode lines at 10 uA (a 5/2 unit); VBC is a replica of the
+mirror device over 70 k, so the mirror's low-Vt cascodes keep about 0.35 V
+of Vsd at every corner; VREF is 0.475 of an nfet diode's Vgs at the core's
+density (0.35 V), and VBL a tap at 0.8 VREF. The start-up device injects
+into the core until a copy of the core current charges its gate node; every
+PD pulse discharges that node, so every start-up is armed (D8). One-shot
+boosts pull VBP and VBN towards their values after PD falls and switch off
+once a detector passes 0.7 of the final current. The core current is about
+PTAT at 0.8 power (3.4 uA at ss -40 C, 5.1 uA at ss 125 C, 7.9 uA at
+ff 125 C), so the channel's currents rise with temperature and the
+transconductances hold roughly still.
+
+Current buffer (rcg)
+====================
+
+Input device and sink
+---------------------
+M1 (nfet_01v8_lvt, 300/0.15 in 30 fingers) carries I_B = 675 uA at tt at
+2.3 uA/um, moderate inversion: gm1 near 14 mS. Above the loop's unity gain
+the input is 1/(gm1 + gmb1), about 80-95 ohm from 100 to 300 MHz (the rin
+bench's zin100_ohm and zin300_ohm), and this sets the slope of the leading
+edge (D1). The sink MB is 67.5 units of VBN in 30 fingers of 11.25 um;
+six more units take out the 60 uA that the clamp replica and the class-AB
+sense branch feed into IN. I_B went from 450 to 675 uA in the third jitter
+and input-resistance attempt (failure notes, "Third attempt"): gm1 and the
+input node's pole rise by 1.35, and with them the loop's usable unity gain,
+so Rin(10 MHz) at ss 125 C fell from 33 to 23 ohm.
+
+Regulation amplifier and loop
+-----------------------------
+A PMOS-input symmetrical OTA (B = 1) drives M1's gate G, the only
+high-impedance node, which carries C_G = 6.6 pF to ground: the dominant
+pole. The pair (pfet_01v8_lvt, 300/0.35, 350 uA a side at tt) takes the
+tail's 700 uA (D10). Bleed sinks (20 units of VBN on each side, 200 uA at
+tt) take most of each side's current before the diode loads, so the loads
+and the output devices run near 110 uA (55 uA at ss -40 C, 210 uA at
+ff 125 C): their gm, and so their noise current at G, is a third of what
+it was at 350 uA, while the pair's whole signal current still reaches the
+diodes (the bleeds' output resistance is far above 1/gm of a diode). The
+loads are low-Vt at 1.8 uA/um so that X and Y sit near 0.55 V and the pair
+stays saturated at ff 125 C, where its sources sit lowest (0.78 V). The
+input node is the loop's second pole, (gm1 + G_det)/(2 pi C_IN) with
+C_IN about 25 pF at high frequency (D2). The unity gain is a window: it
+runs from 32 MHz (ss 125 C) to 58 MHz (ff -40 C), low enough for 45 deg
+at ff -40 C and high enough for Rin(10 MHz) at ss 125 C. Phase margin and
+unity gain are the stab bench's pm_deg and fu_mhz, with 0 and 10 nH.
+
+Clamp and class-AB sink
+-----------------------
+A replica stack (MR1 at 1/13 of M1's density, MR2) fed from VBP sets the
+clamp MCL, which holds G no lower than about 150 mV under M1's operating
+gate voltage, so that the amplifier never saturates in an overload. The
+class-AB sink (D6, D7): the sense device MF, M1/1.25 on G, is fed only
+50 uA, so at rest it sits in triode with its drain F a few mV above IN;
+a large input current lifts IN or pulls G down, MF's current falls, F rises,
+and a standard-Vt follower lifts the gate FS of the sink MAB (400/0.15),
+sized for the 100-pe peak (about 6 mA).
+
+Power-down
+----------
+IN and the amplifier's nodes go to their off rails; G goes to VDD, so that
+at wake-up G comes down from above with MF on and the sink off. The tail and
+current sources are off through VBP; the clamp sits behind a standard-Vt
+header.
+
+Transimpedance stage (tia)
+==========================
+
+Mirror and load
+---------------
+The low-voltage cascode mirror is pfet_01v8_lvt (the mirror input sits at
+VDD - Vsg, and M1 needs 0.25 V at ss -40 C, 1.62 V), input 150/0.5 in 30
+fingers at 4.5 uA/um, output 75/0.5 (K = 1/2) at the same density, both
+under cascodes biased by VBC. R_L = 2.1 k res_high_po: VL's baseline is
+K I_B R_L, 0.5-1.0 V over the corners, which the output cascode tolerates.
+The output pole R_L C_VL is about 0.3 ns. A standard-Vt header cuts the
+mirror from VDD in power-down (D12).
+
+Output coupling: the reason for the change
+------------------------------------------
+The first cut held VL's baseline near 0.28 V with a DC subtraction I_SUB
+and a servo around a 1/10 replica; VREP was the replica's output. Review
+finding R1 measured VL's baseline minus VREP at 21.5 mV sigma over
+mismatch seeds, against a 4-5 mV threshold depth; R2 showed the servo
+copying the replica's noise onto VL; and the noise run of the third jitter
+attempt put I_SUB and the replica at 36% of the output noise power at tt
+(failure notes, "Third attempt"). The channel now couples VL to the
+discriminator through C_C (a 22 x 22 um MIM, about 1 pF, twelve times the
+discriminator's input capacitance) and R_C = 5 k (res_high_po) returned to
+VREP:
+
+* The discriminator's input rests at VREP itself: R_C carries no DC
+  current, so no pair's offset enters the threshold's reference, at any
+  temperature (vref bench, rows vref_offset and vref_drift).
+* The 5 ns high-pass shortens the SiPM's 18 ns recovery tail and the
+  front end's low-frequency noise (the regulation loop's band, 10-100 MHz):
+  the leading edge keeps most of its slope.
+* VL's DC level no longer matters to the discriminator, so I_SUB, its
+  servo and the replica are gone, with their noise and their wake-up
+  transient (R5).
+* An overload's long, large swing at VL reaches the discriminator only
+  through the high-pass, so its input is back at VREP within tens of ns.
+
+The 1-pe pulse at VOUT is about 7.4 mV high (against 16 mV at VL before
+the high-pass); the maximum-slope level sits 3.4-4.6 mV below VREP.
+
+VREP buffer
+-----------
+VREP is VBL filtered (16 k, 1.8 pF) and buffered by a unity-gain OTA
+(12 units of VBP, 120 uA; low-Vt pair, low-Vt loads near VREP's level) with
+5 pF at its output. The buffer is needed twice over: R_C's return must be
+stiff, or VOUT's low-frequency swing reaches VREF through the bias divider
+and the regulation loop follows it (Rin rose to 60 ohm without it; failure
+notes); and an overload drives about 0.7 pC through C_C and R_C into VREP,
+which a 40 uA buffer took 150 ns to absorb (30% of the 1-pe amplitude at
+ss 125 C) and the 120 uA buffer absorbs within 100 ns. The buffer's own
+offset does not matter: VREP is its output, and VOUT rests on it.
+
+Discriminator (disc) and driver (drv)
+=====================================
+
+The discriminator is a folded-cascode preamplifier with a low-Vt PMOS pair
+(30 um2 a device for 2.8 mV of pair sigma), resistor loads (no threshold
+mismatch), an NMOS second stage with a low-Vt mirror and a third stage
+matched to that mirror, then an inverter; about 1 mV of hysteresis acts
+only while HIT is high. Its input range is 0.15-0.40 V, which VREP
+(0.28-0.29 V) sits inside. The driver's release latch lets OUT follow HIT
+only after MASK has fallen with HIT low (D9); three tapered inverters drive
+0.5 pF in 0.36 ns (10-90%) at ss -40 C.
+
+Sequencer (seq)
+===============
+
+``rtl/seq.sv``: reset gives PD = 1, MASK = 1, READY = 0; EN passes a
+two-flop synchroniser; after at least 8 cycles of power-down (D8) EN's rise
+clears PD, 64 cycles later MASK falls and READY rises (about 1.66 us from
+EN at 40 MHz); EN falling raises MASK and drops READY at once and PD one
+cycle later. The counter's clock is gated in sleep (D5). The wake bench
+co-simulates it through ngspice's d_cosim.
+
+Threshold source in the benches
+===============================
+
+The threshold reaches VTH through a model of the system's resistor-string
+DAC: its output resistance (10 kohm) and decoupling at the pin (4 pF),
+``benches/lib/vthdac.sp``, from a source at VREP - dV (R11). The
+discriminator's kickback and the threshold's settling are therefore in every
+figure. The DAC's 40 ns corner also sets how fast VTH follows VREP.
+
+Budgets
+=======
+
+Supply current at tt, 1.8 V (the power bench's active_mw is the measured
+total): bias 55 uA; I_B 675 uA; regulation amplifier 700 uA tail, 2 x 110 uA
+output branches, clamp and sense 60 uA; mirror output 340 uA; VREP buffer
+120 uA; discriminator 284 uA; driver and logic static. About 2.37 mA,
+4.3 mW against the 8 mW limit. The first-cut plan's 2.2 mA (3.0 mA where an
+analysis shows it buys a row) is exceeded by none of it at tt; at
+ff 125 C, 1.98 V the channel draws about 3.8 mA (the bias is near-PTAT),
+which no row limits.
+
+Jitter (limit 50 ps; stretch 30 ps): slope and noise both at the
+discriminator's preamplifier output from the jitter bench. Noise shares of
+the output noise power (jitter bench, share_* figures), plan: regulation
+amplifier 40% or less; M1, sinks and mirror 45% or less; R_L and R_C 10% or
+less; bias lines 5% or less (D3, local RC filters of 100 ns or less on
+VREF, the sink gate and VBL); discriminator 10% or less.
+
+Input resistance (limit 25 ohm, stretch 15 ohm): worst at ss 125 C, where
+the bias current and both gm are lowest relative to the capacitances.
+
+Overload (limit 5% of the 1-pe amplitude, 150 ns after): the high-pass and
+the VREP buffer set it; IN itself still moves 200-600 mV during the 3.2 mA
+rectangle (D6's +-50 mV budget is not met; pending row in-dev).
+
+Power-down (limit 5 uA at ff 125 C, 1.98 V): analog and driver 3 uA or less;
+the sequencer's sleep current is counted once its gate-level netlist joins
+the pd bench (a later issue).
+
+Wake-up (limits 2 us, 1% bias error, 50 ps crossing shift): READY 64 cycles
+after PD falls; the bias lines and their local filters settle within
+1.5 us.
+
+Benches and rows
+================
+
+Every locked row of the specification is a [[spec]] in
+``signoff/yantor.toml`` with its bench; the project's own rows stand beside
+them (fire_fixed_dv for D4, wake_false_edges for D9, fire_noise and
+overload_threshold for the second review's cases, vref_offset and
+vref_drift for R1). ``signoff/pending`` lists every row, cell and fault not
+met or not built, with its best figure and cause.
+
+Figures and runs
+================
+
+Figures in this document come from ``signoff sim signoff/yantor.toml`` on
+the schematic netlists at the five corners of the locked limits, on the
+commit that introduced the coupled output; the README's results table
+names the CI run that the released figures come from.
