@@ -56,6 +56,76 @@ deck and corner that showed them (ngspice, schematic netlists).
    pulled to VDD in power-down (M1 has no current path then), so MF starts
    on and the sink off; IN reaches VREF 0.4 us after PD falls.
 
+## Third attempt on the jitter and input-resistance rows
+
+The first two attempts on the jitter row are notes 3 and 8a. This is the
+third, on the schematic netlists, started from an analysis of where the
+output noise lies and what sets the slope.
+
+41. **Analysis: where the noise lay.** A `.noise` run of VOUT - VTH at tt
+    and ff 125 C, split into bands and summed by device group (scratch
+    deck, `signoff sim` at each corner; 930 uV rms at tt): 15% of the power
+    below 10 MHz (the replica, the servo and the bias lines), 37% in
+    10-100 MHz (the regulation amplifier's loads and outputs, MN3-MN6, 19%,
+    and its pair and turn-round mirror, 7%: the loop's own band), 36% above
+    100 MHz. By group: I_SUB 20-25%, the amplifier's NMOS loads and outputs
+    23-26%, M1 8-11%, the replica and its input branch 9-10%, the mirror's
+    output 6%, R_L 3%. The slope, by an AC run from the photon current to
+    M1's drain and to VOUT: the input current's transfer is the same at
+    every corner (0.70 at 10 MHz); the slope falls at ff 125 C because
+    K R_L is 28% lower there (755 against 1054 ohm), while the input-referred
+    noise current is 44% higher (the amplifier's en grows with T).
+42. **Fix, part 1: AC coupling instead of I_SUB and the replica.** VOUT's
+    baseline no longer needs to sit in the discriminator's window if the
+    discriminator sees VL through a high-pass returned to VREP: I_SUB, the
+    servo and the replica go, with 36% of the noise power at tt, and the
+    5 ns high-pass cuts the 10-100 MHz band and the detector's 18 ns tail.
+    Sweeping R_C from 2.5 k to 20 k (C_C about 1 pF): jitter 29.5-32.8 ps at
+    tt and 43.2-47.6 ps at ff 125 C; 5 k keeps a 3.4-4.6 mV threshold depth.
+    Jitter 44.9 -> 30.4 ps at tt and 65.9 -> 44.1 ps at ff 125 C.
+43. **R_C's return on the VBL filter broke the input resistance.** With R_C
+    returned to VBL's filtered node, Rin(10 MHz) rose from 19.6 to 63 ohm
+    and |Zin(1 MHz)| to 119 ohm (tt): VOUT's low-frequency swing went
+    through C_C and R_C into the VBL tap, which shares the bias divider with
+    VREF, and IN followed VREF inside the loop. Fix: a unity-gain buffer
+    drives VREP and R_C's return; VBL's filter feeds only the buffer's gate.
+44. **I_B from 450 to 675 uA for Rin.** The loop's unity gain is held by the
+    input node's pole; gm1 and that pole both rise by about 1.35 with I_B,
+    so the unity gain can rise with them at the same margin: Rin(10 MHz) at
+    ss 125 C from 33 to 23 ohm. Jitter barely moves (gm1's gain in slope is
+    spent on M1's and the mirror's larger noise): 30.4 -> 30.7 ps at tt.
+45. **Long-channel amplifier loads starved the pair.** Loads and outputs at
+    L = 2 (half the width, stronger inversion, less gm) raised X and Y to
+    0.75 V; the pair went into triode at the hot corners and the loop lost
+    its gain (Rin 9 ohm at ss 125 C read as the bare 1/gm path: no
+    regulation). Fix: bleed sinks instead (next note).
+46. **Bleed sinks in the amplifier.** 20 units of VBN on each side take most
+    of the pair's current, so the loads and outputs run at about 110 uA with
+    a third of the gm and of the noise current. With standard-Vt loads, X
+    rose to 0.73 V at ff 125 C against the pair's sources at 0.83 V: the pair
+    in triode, the unity gain 11 MHz. With low-Vt loads at 27 um, 0.62 V
+    and still too close; at 60 um (1.8 uA/um), 0.57 V and the pair
+    saturated. With C_G cut by 10% to restore the unity gain: jitter 43.4 ps
+    at ff 125 C (from 48.7 without the bleeds), Rin 23.1 ohm at ss 125 C,
+    phase margin 48.8 deg at ff -40 C. The load current then varies with the
+    tail-to-bleed ratio: 55 uA at ss -40 C, 210 uA at ff 125 C.
+47. **Junction areas and wire loads cost 10% of the slope.** On the
+    schematic with junction areas in rcg and tia and estimated wire loads
+    (30 fF at VL, 15 fF at VOUT, 200 fF at IN), jitter at tt went from 30.7
+    to 34.6 ps; the wire loads alone 30.8 -> 32.4 ps. The drawn core's
+    extraction replaced the estimates (next section).
+48. **The overload kicked VREP.** The 3.2 mA rectangle swings VL by
+    0.7-0.9 V and pushes about 0.7 pC through C_C and R_C into VREP. A 40 uA
+    buffer recovered with about 50 ns of time constant: VOUT 30% of the
+    1-pe amplitude off 150 ns after the rectangle at ss 125 C, 8.7% at tt.
+    Fix: a 120 uA buffer, 2.4% at ss 125 C and 0.6% at tt (overload bench,
+    scratch copy).
+
+Attempt records for the signoff's out_of_reach key, should a row stay
+open: jitter, attempts 1 (note 3), 2 (note 8a) and 3 (notes 41-47); rin,
+attempts 1 (note 8), 2 (the stability window of the first cut) and 3
+(note 44).
+
 ## Transimpedance stage and baseline (tia)
 
 9. **Replica ratios off by 4 to 12%.** A device drawn as nf = 20 fingers and
@@ -218,3 +288,61 @@ deck and corner that showed them (ngspice, schematic netlists).
     steepest slope sits, which 5-45 ps samples cannot resolve. The code was
     right and the input case wrong: the case became a double-pole rise with
     zero initial slope; the analytic reference and the 1% tolerance stayed.
+
+## Stability bench
+
+49. **The loop-break probe could not be drawn.** Tian's method needed a 0 V
+    source and a 0 A source between M1's gate and the amplifier's output
+    inside the rcg; LVS refuses ideal elements, so the drawn rcg could not
+    keep them. Fix: the stab bench drives an AC source in VREF's line and
+    reads T = H/(1 - H) from H = v(IN)/v(vreff), the closed-loop follower
+    response of the loop. On the schematic, with the probe put back in a
+    scratch copy, Tian's method gave 52.3, 49.1 and 57.3 deg at tt, ff -40 C
+    and ss 125 C; the follower method 51.1, 47.7 and 55.9 deg (it reads low
+    by 1.2-1.5 deg: the pair's common-mode response at the tail node enters
+    H).
+
+## Wake-up
+
+50. **The sinks' gate filter set the wake-up's bias error.** VBN's filter in
+    the rcg (16 k into 5.4 pF of MIM plus about 9 pF of the sinks' gates)
+    settled with about 0.3 us of time constant: the supply current was 1.4%
+    low 1.6 us after PD fell at tt and 3.3% low at ss -40 C (wake bench of
+    the previous revision; scratch transient). Fix: 6 k and no MIM, the
+    sinks' own gates as the capacitor (85 ns): within 0.1% by 1.0 us at
+    ss -40 C and ff 125 C (scratch transient with PD falling at 100 ns).
+    The output's 5 ns high-pass removes VBN's noise below the filter's
+    corner, so the bias lines' share of the output noise stays under 1%.
+
+## Drawn core (layout)
+
+51. **nsdm.1 / psdm.1** (KLayout deck): each unit had its own implant,
+    0.35 um from the next at 0.6 um spacing. Fix: one implant a row; the
+    resistors' p+ implant also covers their guard ring.
+52. **li.5**: source and drain contacts 0.06 um inside the diffusion left
+    0.075 um of local interconnect over the end contacts on 1 um strips.
+    Fix: contacts 0.1 um inside.
+53. **m2.2**: via2 pads 0.37 um tall on 0.33 um tracks, three at 0.5 um pitch
+    on the rail spines, left 0.13 um notches. Fix: pads flush with the track.
+54. **licon.7** (Magic only): contacts at the guard rings' corners had
+    0.085 um of tap on both sides. Fix: contacts start 0.2 um from a corner.
+55. **LVS: a MIM short of its bottom plate.** The VSS plate's right edge
+    came from a loop variable holding the last cap's left edge. Fix: the
+    edge from the caps' right edges.
+56. **LVS: ideal elements.** The stab bench's probe and the estimated wire
+    loads (vlb, ilb, cwin, cwg, cwvl, cwvo) cannot be drawn. Fix: note 49;
+    the wire loads go with the drawing.
+57. **Parasitics of the first drawing** (on the first cut's netlists): VOUT
+    carried 83.5 fF of wiring and the extracted jitter at tt was 57.3 ps
+    (44.9 on the schematic). Fix: rows reordered, tracks shortened, the
+    signal nets on the tracks nearest the devices: 68.7 fF, 55.5 ps.
+58. **Magic counts part of every MIM twice.** Its extraction adds a
+    capacitance between the two plates (72 fF for a 30 x 27 um cap, 49 fF
+    for 22 x 22 um) from metal 4 over metal 3 under the cap, where the cap's
+    own top plate shields it (a single MIM cell, extracted alone). It makes
+    the extracted C_G about 4.4% high, which reads Rin(10 MHz) at ss 125 C
+    about 0.75 ohm high. Not mended: the extraction is the sign-off's.
+59. **Tool traps.** A klayout.db Region built from a Layout read inside a
+    helper function came back empty once that Layout was freed (keep the
+    Layout alive); the kit's Magic device generators exist only under the
+    binned names (sky130_fd_pr__res_high_po_0p69_...).
