@@ -50,8 +50,8 @@ xmn6   pd7   y    VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=60  l=1 nf=6 ad=8.7 as=
 * turn-round mirror, standard Vt (G at most 1.1 V leaves it 0.5 V at 1.62 V)
 xmp7   pd7   pd7  VDD VDD  sky130_fd_pr__pfet_01v8     w=24  l=1 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
 xmp8   g     pd7  VDD VDD  sky130_fd_pr__pfet_01v8     w=24  l=1 nf=3 ad=4.64 as=4.64 pd=33.2 ps=33.2
-* compensation C_G = 6.6 pF at G, the dominant pole: unity gain 33-58 MHz
-xcg    g     VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=27 m=4
+* compensation C_G = 6.4 pF at G, the dominant pole: unity gain 33-58 MHz
+xcg    g     VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=26 m=4
 
 * ---- M1 gate clamp --------------------------------------------------------------
 * replica stack from 10 uA of VBP: MR1 is M1 at 1/13 of its density; MCL

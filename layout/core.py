@@ -81,7 +81,7 @@ RCG = {
     "xmn6":   ("nfet_lvt", 10.0, 1.0, 6, "pd7", "y", "VSS"),
     "xmp7":   ("pfet", 8.0, 1.0, 3, "pd7", "pd7", "VDD"),
     "xmp8":   ("pfet", 8.0, 1.0, 3, "g", "pd7", "VDD"),
-    "xcg":    ("mim", 30.0, 27.0, 4, "g", "VSS"),
+    "xcg":    ("mim", 30.0, 26.0, 4, "g", "VSS"),
     # M1 gate clamp
     "xmpcl":  ("pfet", 5.0, 2.0, 1, "vcl", "VBP", "VDD"),
     "xmr2":   ("nfet_lvt", 8.0, 0.5, 8, "vcl", "vcl", "nr"),
