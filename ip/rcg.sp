@@ -15,10 +15,11 @@ xhdr   vdda  PD   VDD VDD sky130_fd_pr__pfet_01v8     w=40  l=0.15 nf=4 ad=5.8 a
 * VREF: 16 k x 1.8 pF with the divider's 38 k: 100 ns
 xrref  VREF  vreff VSS     sky130_fd_pr__res_high_po  w=0.69 l=32
 xcref  vreff VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=30
-* sink gate: 6 k into the sinks' own 9.6 pF of gate, 85 ns, so that the
-* sinks settle to 0.1% by READY; the output's high-pass removes VBN's
-* noise below the filter's corner
+* sink gate: 6 k into 10.8 pF and the sinks' own 9.6 pF of gate, 0.13 us,
+* so that the sinks settle to 0.1% by READY; the 10.8 pF also divides down
+* the charge that IN's overload swing couples through the sinks' drains
 xrbn   VBN   vbnf VSS      sky130_fd_pr__res_high_po  w=0.69 l=12
+xcbn   vbnf  VSS           sky130_fd_pr__cap_mim_m3_1 w=30  l=30 m=6
 
 * ---- input branch, I_B = 675 uA at tt -----------------------------------------
 * M1: 14 mS at 2.3 uA/um, gate near 0.96 V at tt; 1/gm1 sets |Zin| above

@@ -65,6 +65,7 @@ RCG = {
     "xrref":  ("res", 0.69, 32.0, "VREF", "vreff"),
     "xcref":  ("mim", 30.0, 30.0, 1, "vreff", "VSS"),
     "xrbn":   ("res", 0.69, 12.0, "VBN", "vbnf"),
+    "xcbn":   ("mim", 30.0, 30.0, 6, "vbnf", "VSS"),
     # input branch
     "xm1":    ("nfet_lvt", 10.0, 0.15, 30, "IOUT", "g", "IN"),
     "xmb":    ("nfet", 11.25, 2.0, 30, "IN", "vbnf", "VSS"),
@@ -142,7 +143,8 @@ RCG_ROWS = [
              ("xhdr", 4), ("xmfs", 5), ("xmpcl", 1),
              ("xpdi_p", 1), ("xpd_g", 1), ("xpd_7", 1)]),
 ]
-RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcref", 1)]]
+RCG_MIM = [[("xcg", 2)], [("xcg", 2)], [("xcbn", 2)], [("xcbn", 2)],
+           [("xcbn", 2)], [("xcref", 1)]]
 
 TIA_PORTS = ["VDD", "VSS", "PD", "IIN", "VOUT", "VREP", "VBP", "VBC", "VBL"]
 TIA = {

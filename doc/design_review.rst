@@ -1,0 +1,201 @@
+===========================
+YANTOR design review table
+===========================
+
+Each finding of the design reviews (D1-D13 on the plan, the second review's
+cases 1 and 2, R1-R11 on the first cut) with its failing case, its
+severity, the fix or the reason for none, the bench or test that covers it,
+and its status from the latest run named at the foot of this page.
+Severity: *high* breaks a binding row of the specification; *medium* breaks
+a row of the project's own or a budget; *low* a measurement or process gap.
+Figures are from the drawn and extracted rcg and tia (bias, disc and drv as
+schematics) at the five corners of the locked limits unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 26 16 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - status (latest run)
+   * - D1
+     - the slope is set by Zin near 300 MHz, not Rin(10 MHz)
+     - high
+     - gm1 of 14 mS (I_B 675 uA); the slope taken from the transient with the
+       front end's real Zin(s)
+     - rin (zin100_ohm, zin300_ohm); jitter
+     - STATUS_D1
+   * - D2
+     - the input node is the loop's second pole
+     - high
+     - the amplifier's unity gain kept inside a window, 33-57 MHz
+     - stab (pm_deg, fu_mhz); rin at ss 125 C
+     - STATUS_D2
+   * - D3
+     - bias-line noise unfiltered
+     - medium
+     - local RC filters of 100 ns or less on VREF, the sink gates and VBL; the
+       output's high-pass removes the rest below 30 MHz
+     - jitter (share_bias_pct, schematic run)
+     - STATUS_D3
+   * - D4
+     - a PTAT baseline against an absolute threshold
+     - high
+     - the discriminator's input rests at VREP (a pin) through R_C; the
+       bench's DAC sets VTH = VREP - dV
+     - fire (pulses_fixed_dv, row fire_fixed_dv)
+     - STATUS_D4
+   * - D5
+     - sleep current of the clocked sequencer left out
+     - medium
+     - the counter's clock gated in sleep; its gate-level netlist joins the
+       pd bench in the next issue
+     - pd (analog and driver only)
+     - open: the logic's sleep current is not counted yet (pending seq-flow)
+   * - D6
+     - overload recovery
+     - high
+     - continuous class-AB sink from M1's gate, gate clamp; the coupled output
+       and the 120 uA VREP buffer
+     - overload (baseline_err_pct, in_dev_mv)
+     - STATUS_D6
+   * - D7
+     - the class-A input saturated at a few pe
+     - medium
+     - class-AB sink sized for the 100-pe peak
+     - overload (in_dev_100pe_mv, err_100pe_pct, err_1000pe_pct)
+     - STATUS_D7
+   * - D8
+     - a short power-down must re-arm the start-up
+     - high
+     - start-up re-armed by every PD pulse; the sequencer holds PD 8 cycles
+     - startup (started); fault startup_gate_tied
+     - STATUS_D8
+   * - D9
+     - MASK gating made false edges
+     - medium
+     - the driver's release latch
+     - wake (false_edges, row wake_false_edges)
+     - STATUS_D9
+   * - D10
+     - the amplifier's noise share on 800 uA
+     - high
+     - 700 uA in the pair; bleed sinks cut the loads' and outputs' current
+       to about 110 uA
+     - jitter (share_amp_pct, schematic run)
+     - STATUS_D10
+   * - D11
+     - 1 mV allocations at the low-gain corners
+     - high
+     - bias lines within 0.1% by READY (VBN filter 85 ns); the wake row's
+       threshold is the corner's own
+     - wake (tcross_shift_ps, bias_err_pct)
+     - STATUS_D11
+   * - D12
+     - low-Vt devices leak in power-down
+     - high
+     - a standard-Vt device off in power-down in every VDD-VSS path
+     - pd at ff 125 C, 1.98 V
+     - STATUS_D12
+   * - D13
+     - VOUT's baseline between the preamplifier's windows
+     - medium
+     - the discriminator's input rests at VREP (0.28-0.29 V); VL's own level
+       no longer reaches it
+     - fire (baseline_mv)
+     - STATUS_D13
+   * - case 1
+     - the threshold's reference droops after an overload
+     - medium
+     - VOUT rests on VREP; the VREP buffer absorbs the overload's kick
+     - overload (thr_err_pct, row overload_threshold)
+     - STATUS_C1
+   * - case 2
+     - noise on the trailing edge gives extra pulses
+     - medium
+     - about 1 mV of hysteresis while HIT is high; the high-pass's overshoot
+       after a pulse moves VOUT away from the threshold
+     - fire_noise (rows fire_noise, fire_noise_missed)
+     - STATUS_C2
+   * - R1
+     - the threshold reference does not survive mismatch (21.5 mV sigma)
+     - high
+     - the replica and servo replaced by the high-pass returned to VREP: no
+       pair's offset enters VOUT - VREP
+     - vref (rows vref_offset, 30 seeds, and vref_drift)
+     - STATUS_R1
+   * - R2
+     - the servo copies the replica's noise onto VOUT
+     - medium
+     - the replica and servo are gone (R1)
+     - jitter (noise shares, schematic run)
+     - closed: no replica or servo in the channel
+   * - R3
+     - the edge sees the bare common gate
+     - high
+     - third jitter attempt from an analysis by band and device (failure notes
+       41-47): I_B 675 uA, output high-pass, bleed sinks
+     - rin (zin100_ohm, zin300_ohm); jitter
+     - STATUS_R3
+   * - R4
+     - Rin rises as 1/T squared
+     - high
+     - the unity-gain window widened with gm1 (I_B, the input node's pole);
+       the bias stays near PTAT
+     - rin at ss 125 C
+     - STATUS_R4
+   * - R5
+     - wake-up set by the servo's start and a bias line's slewing
+     - high
+     - the servo is gone; the sinks' gate filter cut to 85 ns; the dead VBN
+       filter in the tia removed; the wake current's peak printed
+     - wake (bias_err_pct, isup_peak_ma)
+     - STATUS_R5
+   * - R6
+     - the wake row measured D4's fault
+     - medium
+     - the wake row's threshold is the corner's own maximum-slope level from a
+       settled photon in the same deck; the fixed-dV shift printed beside it
+     - wake (tcross_shift_ps, tcross_shift_fixed_ps)
+     - STATUS_R6
+   * - R7
+     - the overload kicks the amplifier's reference
+     - high
+     - VOUT no longer follows VREF's kick: the high-pass removes the slow
+       recovery, the VREP buffer absorbs the kick through C_C
+     - overload (baseline_err_pct, thr_err_pct)
+     - STATUS_R7
+   * - R8
+     - no parasitics at IN and VOUT
+     - high
+     - junction areas on every device; rcg and tia drawn and extracted
+     - every bench (rcg and tia extracted)
+     - closed: the rows run on the extracted cells
+   * - R9
+     - the jitter estimate left out the discriminator; no stability figure
+       for other loops; make estimate named a kit path
+     - medium
+     - noise and slope at the preamplifier's output; the baseline servo, the
+       only other loop, is gone; make estimate through signoff sim
+     - jitter (jitter_ps); make estimate
+     - STATUS_R9
+   * - R10
+     - CI failed under load (startup bench over its time-out)
+     - high
+     - a short startup bench; time steps sized to what each bench measures;
+       CI prints its CPU time
+     - .ci/run (CPU time printed)
+     - STATUS_R10
+   * - R11
+     - the threshold comes from an ideal source
+     - medium
+     - every bench drives VTH through a resistor-string DAC's 10 kohm and
+       4 pF (design document, "Threshold source in the benches")
+     - every bench that drives VTH
+     - closed: benches/lib/vthdac.sp in every such deck
+
+Run: RUN_LINE
