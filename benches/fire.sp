@@ -7,7 +7,11 @@ YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
 * OUT's pulses are counted by the bench's post (benches/post/fire.py, with
 * tools/yantor_meas.py) from the waveforms written here; the deck prints
 * the levels.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b fire.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

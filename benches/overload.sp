@@ -9,7 +9,11 @@ YANTOR overload: 1 pe, then 3.2 mA for 50 ns into the detector node
 * its rest value from the rectangle's start to 150 ns after its end (D6).
 * Then 100-pe and 1000-pe model pulses at 10 nH (D7): in_dev_100pe_mv and
 * the baseline error 150 ns after each pulse's 50 ns, in % of A1.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b overload.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

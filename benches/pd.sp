@@ -7,7 +7,11 @@ YANTOR pd: supply current in power-down, both supplies, CLK running
 * clock; 0.5 ns runs in seconds.)
 * The co-simulated logic draws no current in ngspice: its sleep current
 * joins this bench with the flow's gate-level netlist (a later issue).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b pd.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

@@ -1,7 +1,11 @@
 YANTOR power: supply power enabled and idle, both supplies, from a transient
 * PD low, MASK low, no photon; the supply current of VDD and VDDD averaged
 * over 1 us after 4 us of settling. active_mw is the row's figure.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b power.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

@@ -2,7 +2,11 @@ YANTOR rin: input impedance |Zin| with the detector attached, 0 and 10 nH
 * An AC current at the anode node; Zin = V(IN) / I(vprobe), the 0 V probe at
 * IN (the pad is on the detector's side). The row's figure is the worse of
 * the two inductances at 10 MHz; |Zin| at 300 MHz sets the leading edge (D1).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b rin.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

@@ -7,7 +7,11 @@ YANTOR stab: loop gain of the regulation loop at M1's gate (Tian), 0 and 10 nH
 * (loading on both sides included). pm_deg = 180 + phase(T) at |T| = 1; the
 * row takes the worse of the two inductances. gm_db: -|T| in dB where the
 * phase of T reaches -180 degrees (the gain margin), or 99 if it never does.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b stab.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp

@@ -1,7 +1,7 @@
 * YANTOR sequencer, co-simulated: rtl/seq.sv (yantor_seq) in Icarus through
 * ngspice's d_cosim.  Build the image first: `make rtl` (build/seq_cosim.vvp).
 * Under signoff, $ROOT below becomes the project's root; a standalone deck
-* replaces it with the absolute path (e.g. sed 's|\$ROOT|/work/main|').
+* replaces it with the project's absolute path (e.g. sed "s|\$ROOT|$PWD|" from the root).
 * Needs a global parameter vdd (the logic supply, 1.62-1.98 V).
 *
 * CLK, RST_N, EN: analog inputs at logic levels 0 / vdd.
