@@ -12,7 +12,11 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 * noise of that size and bandwidth. The post (benches/post/fire_noise.py)
 * counts OUT's pulses in each photon's 100 ns window: extra_pulses (more
 * than one in a window) and missed (none).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b fire_noise.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -20,6 +24,7 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 .include ../ip/drv.sp
 .include ../ip/yantor.sp
 .include lib/sipm.sp
+.include lib/vthdac.sp
 .param vdd=1.8 npe=1 tpe=31.3n lser=10n dv=0.2
 .param npe2=0 tpe2=1 npe3=0 tpe3=2
 * gear integration: with the trapezoidal rule ngspice stopped ("timestep too
@@ -31,13 +36,21 @@ vmask MASK 0 0
 * the threshold source with its noise in series: VTH = VREP - dV - n(t);
 * n(t) is the seeded Gaussian sequence smoothed by a 0.3 ns RC, so that its
 * steps have no infinite slope (they coupled into VOUT through the
-* discriminator's input and spoiled pass 1's search for the steepest point)
+* discriminator's input and spoiled pass 1's search for the steepest point).
+* The threshold DAC's 10 kohm and 4 pF (lib/vthdac.sp, R11) sit between the
+* source and the pin; n(t) drives both the resistor's far end and the
+* capacitor's bottom plate, so the pin carries all of n(t) (unfiltered)
+* while it sees the DAC's impedance: the kickback and the settling of
+* VREP - dV are the DAC's.
 evth  vthx 0 VREP 0 1
 vnz   nz0 0 dc 0 trrandom(2 2n 0 {sigma})
 rnz   nz0 nz1 1k
 cnz   nz1 0 0.3p
 enz   vthx vthn nz1 0 1
-vdv   vthn VTH dc {dv}
+vdv   vthn vthd dc {dv}
+rdac  vthd VTH {rdac}
+cdac  VTH cbot {cdac}
+encb  cbot 0 nz1 0 -1
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}
 vk    K 0 28

@@ -7,8 +7,13 @@ YANTOR offset bench: discriminator input offset from a slow threshold ramp
 * offset_mv = INN - INP at the rising edge of HIT. HIT must start low and
 * rise exactly once in the ramp, or the run fails: no figure is printed and
 * ngspice exits with status 1.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b offset.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/disc.sp
+.include lib/vthdac.sp
 .param vdd=1.8
 .param vinp=0.25
 
@@ -22,8 +27,13 @@ XBP VBP VBP VDDB VDDB sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps
 
 VPD PD 0 0
 VINP INP 0 {vinp}
-* INN: 25 mV below INP for 0.3 us, then +50 mV in 5 us
-VINN INN 0 pwl(0 {vinp-0.025} 0.3u {vinp-0.025} 5.3u {vinp+0.025} 5.4u {vinp+0.025})
+* INN (the threshold pin): 25 mV below INP for 0.3 us, then +50 mV in 5 us,
+* through the threshold DAC's output resistance and decoupling (R11,
+* lib/vthdac.sp: 10 kohm, 4 pF); the pin lags the source by 0.4 mV, which
+* does not enter the figure: offset_mv is read at the pin itself
+VINN INND 0 pwl(0 {vinp-0.025} 0.3u {vinp-0.025} 5.3u {vinp+0.025} 5.4u {vinp+0.025})
+RDAC INND INN {rdac}
+CDAC INN 0 {cdac}
 XDUT VDD 0 PD INP INN VBN VBP HIT disc
 * HIT load: the driver's input and some wire
 CHIT HIT 0 10f

@@ -6,7 +6,9 @@
 *   detector:  Corsi SiPM, cathode at 28 V, anode through lser to the pad
 *              (1 pF, ESD diodes to both rails) and the 0 V probe vprobe
 *              into IN
-*   threshold: VTH = VREP - dV from the bench's own source (D4)
+*   threshold: VTH = VREP - dV from the bench's own source (D4), through the
+*              threshold DAC's output resistance and decoupling (R11,
+*              benches/lib/vthdac.sp: 10 kohm, 4 pF at the pin)
 *   load:      OUT into 0.5 pF
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}
@@ -18,7 +20,10 @@ cpad  PAD 0 1p
 xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
 xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
 vprobe PAD IN dc 0 ac 0
+.include vthdac.sp
 evth  vthx 0 VREP 0 1
-vdv   vthx VTH dc {dv}
+vdv   vthx vthd dc {dv}
+rdac  vthd VTH {rdac}
+cdac  VTH 0 {cdac}
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
