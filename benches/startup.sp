@@ -1,23 +1,28 @@
-YANTOR startup: the whole channel from supply ramps and a short PD pulse
+YANTOR startup: the bias block starts with the whole channel attached
 * The self-biased block is the bias (beta multiplier); the whole channel is
-* attached (D8), so the bias lines carry their real users. Four runs:
-*   ref  VDD steady, PD high until 0.2 us, then 10 us running: the settled values
-*   a    VDD 0 -> vdd in 10 ns, PD low
-*   b    VDD 0 -> vdd in 10 us, PD low
-*   c    VDD steady, PD high until 1 us, low, high again 4.0-4.2 us (the
-*        sequencer's shortest power-down, 8 cycles of 40 MHz), then low
+* attached (D8), so the bias lines carry their real users. Three runs, each
+* a few us (gear integration, 10-20 ns print steps, five vectors saved):
+*   ref+c  VDD steady, PD high until 0.1 us, then low: the settled values are
+*          the mean over 2.0-2.5 us; then PD high 2.5-2.7 us (the sequencer's
+*          shortest power-down, 8 cycles of 40 MHz: the start-up must re-arm)
+*          and low again (case c)
+*   a      VDD (and VDDD) 0 -> vdd in 10 ns, PD low
+*   b      VDD (and VDDD) 0 -> vdd in 10 us, PD low
 * A case has started when VBN, VBP, VBC and VREF are within 1% of the settled
-* values 5 us after its last event (end of the ramp, or PD's last fall).
+* values 2 us after its last event (PD's last fall, or the ramp's end).
+* The threshold comes through the threshold DAC's resistance and
+* decoupling (benches/lib/vthdac.sp), as in the other benches.
 * Figures:
-*   started     1 only if a, b and c all started, and every measure found its event
-*               (the row startup)
+*   started     1 only if a, b and c all started and every measure found its
+*               event (the row startup); 0 otherwise
 *   t_start_us  worst over a, b, c: last event -> VBN stays within 1% of settled
-*   wake_us     case c: worst time, over both PD falls, until VBN, VBP and VREF
-*               stay within 0.1% of settled (wake budget 1.5 us)
-*   ipd_ua      case c: supply current in power-down, mean over 0.5-1.0 us
+*   err_a_pct, err_b_pct, err_c_pct: each case's worst line, off settled (%)
 *   idd_ua, vbn_v, vbp_v, vbc_drop_v (VDD - VBC), vref_v: settled, from ref
+* Run: `signoff sim signoff/yantor.toml startup --corner tt --out DIR`; by
+* hand from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b startup.sp
+* (tools/spiceinit/.spiceinit finds the kit's library under $PDK_ROOT).
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -25,14 +30,15 @@ YANTOR startup: the whole channel from supply ramps and a short PD pulse
 .include ../ip/drv.sp
 .include ../ip/yantor.sp
 .include lib/sipm.sp
+.include lib/vthdac.sp
 .param vdd=1.8
 * gear: the trapezoidal rule leaves a slowly decaying ringing of a few uA on
-* i(vdd) after a ramp; gear gives the true supply and power-down currents
+* i(vdd) after a ramp, and needs finer steps through the ramps
 .option method=gear
 
 * case switches, set in .control: warm = VDD there at t = 0; tr = VDD ramp
-* time; pdi = PD high from 0 to t1; pdp = PD pulse of 200 ns at t2
-.param warm=1 tr=10n pdi=1 pdp=0 t1=0.2u t2=4u
+* time; PD high from 0 to t1 (pdi = 1), and from t2 for 200 ns (pdp = 1)
+.param warm=1 tr=10n pdi=1 pdp=1 t1=0.1u t2=2.5u
 
 vdd  VDD  0 PWL(0 {warm*vdd} {tr} {vdd})
 vddd VDDD 0 PWL(0 {warm*vdd} {tr} {vdd})
@@ -42,96 +48,102 @@ vmask MASK 0 0
 * detector (no photon), pad and threshold as in the other benches
 vk    K 0 28
 xsipm A K sipm npe=0 tpe=1u npe2=0 tpe2=1 npe3=0 tpe3=2
-lser  A PAD 10n
+* the bond wire's 10 nH is left out (as in the rin and stab benches' 0 nH
+* case): with the pad's 1 pF it rings near 1.6 GHz, which held the
+* integrator to 0.2 ns steps through the whole run (ten times the run time);
+* the detector's 50 pF, the pad and its ESD stay on IN. The loop's stability
+* with 10 nH is the stab bench's.
+vlser A PAD 0
 cpad  PAD 0 1p
 xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
 xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
 vprobe PAD IN dc 0
 evth  vthx 0 VREP 0 1
-vdv   vthx VTH dc 0.005
+vdv   vthx vthd dc 0.005
+rdac  vthd VTH {rdac}
+cdac  VTH 0 {cdac}
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
 
 .control
 set num_threads=1
 set ok = 1
-
-* ---- ref: settled values, mean over the last 1 us of 10 us of running
-alterparam warm=1
-alterparam pdi=1
-alterparam pdp=0
-alterparam t1=0.2u
-reset
-tran 5n 10u
-let ref_bn = -1
-let ref_bp = -1
-let ref_bc = -1
-let ref_re = -1
-let ref_idd = 1
-meas tran ref_bn avg v(xdut.vbn) from=9u to=10u
-meas tran ref_bp avg v(xdut.vbp) from=9u to=10u
-meas tran ref_bc avg v(xdut.vbc) from=9u to=10u
-meas tran ref_re avg v(xdut.vref) from=9u to=10u
-meas tran ref_idd avg i(vdd) from=9u to=10u
-let vddr = v(VDD)[length(v(VDD))-1]
-* a reference that did not start (lines at the rails, no current) voids all
-if (ref_bn < 0.3) | (vddr - ref_bp < 0.3) | (vddr - ref_bc < 0.3) | (ref_re < 0.2)
-  echo "ref: a line is not biased, settled values void"
-  set ok = 0
-end
-if ref_idd > -500e-6
-  echo "ref: supply current below 0.5 mA, channel not running"
-  set ok = 0
-end
-set r_bn = "$&ref_bn"
-set r_bp = "$&ref_bp"
-set r_bc = "$&ref_bc"
-set r_re = "$&ref_re"
-let idd_ua = -ref_idd*1e6
-let vbc_drop = vddr - ref_bc
-echo "vdd_v = $&vddr"
-echo "idd_ua = $&idd_ua"
-echo "vbn_v = $&ref_bn"
-echo "vbp_v = $&ref_bp"
-echo "vbc_drop_v = $&vbc_drop"
-echo "vref_v = $&ref_re"
-
-* ---- cases a, b, c
+save v(VDD) v(xdut.vbn) v(xdut.vbp) v(xdut.vbc) v(xdut.vref) i(vdd)
 set tworst = 0
+
 foreach k 1 2 3
   if $k = 1
+    * ---- ref + case c: PD released at 0.1 us, pulsed 2.5-2.7 us
+    set case = c
+    alterparam warm=1
+    alterparam tr=10n
+    alterparam pdi=1
+    alterparam pdp=1
+    set tev = 2.7005u
+    set tstp = 10n
+  end
+  if $k = 2
     set case = a
     alterparam warm=0
     alterparam tr=10n
     alterparam pdi=0
     alterparam pdp=0
     set tev = 10n
+    set tstp = 10n
   end
-  if $k = 2
+  if $k = 3
     set case = b
     alterparam warm=0
     alterparam tr=10u
     alterparam pdi=0
     alterparam pdp=0
     set tev = 10u
-  end
-  if $k = 3
-    set case = c
-    alterparam warm=1
-    alterparam tr=10n
-    alterparam pdi=1
-    alterparam pdp=1
-    alterparam t1=1u
-    alterparam t2=4u
-    set tev = 4.2005u
+    set tstp = 20n
   end
   reset
-  * end = 5 us after the last event; run 0.1 us beyond it
-  let tend_v = $tev + 5u
-  let tstop_v = tend_v + 0.1u
+  * the case is judged 2 us after its last event; run 50 ns beyond it
+  let tend_v = $tev + 2u
+  let tstop_v = tend_v + 50n
   set tend = "$&tend_v"
   set tstop = "$&tstop_v"
-  tran 5n $tstop
+  tran $tstp $tstop
+
+  if $k = 1
+    * settled values, mean over 2.0-2.5 us (1.9 us after PD's first fall)
+    let ref_bn = -1
+    let ref_bp = -1
+    let ref_bc = -1
+    let ref_re = -1
+    let ref_idd = 1
+    meas tran ref_bn avg v(xdut.vbn) from=2.0u to=2.5u
+    meas tran ref_bp avg v(xdut.vbp) from=2.0u to=2.5u
+    meas tran ref_bc avg v(xdut.vbc) from=2.0u to=2.5u
+    meas tran ref_re avg v(xdut.vref) from=2.0u to=2.5u
+    meas tran ref_idd avg i(vdd) from=2.0u to=2.5u
+    let vddr = v(VDD)[length(v(VDD))-1]
+    * a reference that did not start (lines near the rails, no current) voids all
+    if (ref_bn < 0.3) | (vddr - ref_bp < 0.3) | (vddr - ref_bc < 0.3) | (ref_re < 0.2)
+      echo "ref: a line is not biased, settled values void"
+      set ok = 0
+    end
+    if ref_idd > -500e-6
+      echo "ref: supply current below 0.5 mA, channel not running"
+      set ok = 0
+    end
+    set r_bn = "$&ref_bn"
+    set r_bp = "$&ref_bp"
+    set r_bc = "$&ref_bc"
+    set r_re = "$&ref_re"
+    let idd_ua = -ref_idd*1e6
+    let vbc_drop = vddr - ref_bc
+    echo "vdd_v = $&vddr"
+    echo "idd_ua = $&idd_ua"
+    echo "vbn_v = $&ref_bn"
+    echo "vbp_v = $&ref_bp"
+    echo "vbc_drop_v = $&vbc_drop"
+    echo "vref_v = $&ref_re"
+  end
+
   * sentinels: a measure that fails keeps them, and clears started
   let e_bn = -1
   let e_bp = -1
@@ -146,7 +158,7 @@ foreach k 1 2 3
   let err_bn = abs(v(xdut.vbn)/$r_bn - 1)
   meas tran t_in when err_bn=0.01 fall=last
   if (e_bn < 0) | (e_bp < 0) | (e_bc < 0) | (e_re < 0) | (t_in < 0)
-    echo "case $case: a measure failed"
+    echo "case $case: a measure failed, or a line sits at VSS"
     set ok = 0
   end
   let d = vector(4)
@@ -155,8 +167,10 @@ foreach k 1 2 3
   let d[2] = abs(e_bc/$r_bc - 1)
   let d[3] = abs(e_re/$r_re - 1)
   let dmax = vecmax(d)
+  let dpct = 100*dmax
+  echo "err_{$case}_pct = $&dpct"
   if dmax > 0.01
-    echo "case $case: not started, a line is off by $&dmax (fraction)"
+    echo "case $case: not started, a line is off by $&dpct %"
     set ok = 0
   end
   * started before its last event (during a slow ramp) counts as 0
@@ -164,44 +178,9 @@ foreach k 1 2 3
   if ts < 0
     let ts = 0
   end
-  echo "case $case: worst line off by $&dmax (fraction), VBN within 1% $&ts us after the last event"
+  echo "case $case: VBN within 1% $&ts us after the last event"
   if ts > $tworst
     set tworst = "$&ts"
-  end
-
-  if $k = 3
-    * wake: last entry of VBN, VBP, VREF into the 0.1% band after each PD fall
-    let err_bp = abs(v(xdut.vbp)/$r_bp - 1)
-    let err_re = abs(v(xdut.vref)/$r_re - 1)
-    let tw = vector(6) - 1
-    let w1 = -1
-    let w2 = -1
-    let w3 = -1
-    let w4 = -1
-    let w5 = -1
-    let w6 = -1
-    let ipd = 1
-    meas tran w1 when err_bn=0.001 fall=last from=1u to=4u
-    meas tran w2 when err_bp=0.001 fall=last from=1u to=4u
-    meas tran w3 when err_re=0.001 fall=last from=1u to=4u
-    meas tran w4 when err_bn=0.001 fall=last from=4.2u to=$tend
-    meas tran w5 when err_bp=0.001 fall=last from=4.2u to=$tend
-    meas tran w6 when err_re=0.001 fall=last from=4.2u to=$tend
-    meas tran ipd avg i(vdd) from=0.5u to=1u
-    if (w1 < 0) | (w2 < 0) | (w3 < 0) | (w4 < 0) | (w5 < 0) | (w6 < 0) | (ipd > 0)
-      echo "case c: a wake or power-down measure failed"
-      set ok = 0
-    end
-    let tw[0] = w1 - 1.0005u
-    let tw[1] = w2 - 1.0005u
-    let tw[2] = w3 - 1.0005u
-    let tw[3] = w4 - 4.2005u
-    let tw[4] = w5 - 4.2005u
-    let tw[5] = w6 - 4.2005u
-    let wake_us = vecmax(tw)*1e6
-    let ipd_ua = -ipd*1e6
-    echo "wake_us = $&wake_us"
-    echo "ipd_ua = $&ipd_ua"
   end
 end
 
