@@ -1,12 +1,26 @@
-YANTOR jitter: 1 pe with 10 nH, then .noise at VOUT; jitter = noise / slope
-* The transient gives VOUT's 1-pe pulse; the bench's post (benches/post/
-* jitter.py, with tools/yantor_meas.py) finds the maximum slope of its
-* falling edge and the level there, and integrates the output noise from
-* 10 kHz to 10 GHz. The discriminator compares VOUT with VTH = VREP - dV, so
-* the noise that moves the crossing is that of VOUT - VTH: jitter_ps uses it;
-* noise_vout_uv, VOUT's own, is printed beside it. The per-device noise of
-* the VOUT - VTH run feeds the shares of the plan's noise budget.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+YANTOR jitter: 1 pe with 10 nH; noise and slope at the preamplifier's output
+* Jitter over the whole chain (design review R9): the discriminator decides
+* where its folded-cascode preamplifier's differential output
+* v(xdut.xdisc.g1) - v(xdut.xdisc.g2) passes through zero, so its own input
+* noise counts too.
+*   pass 1  VTH far below (dv = 50 mV): VOUT's 1-pe pulse; the deck finds
+*           the level of its maximum slope (as the fire bench does) and sets
+*           dV = VREP - that level
+*   pass 2  VTH = VREP - dV (through the threshold DAC's 10 kohm and 4 pF,
+*           benches/lib/vthdac.sp): the preamplifier's output on the 1-pe
+*           edge, then .noise at that operating point, 10 kHz-10 GHz, at the
+*           preamplifier's output (the row), at VOUT - VTH and at VOUT
+* The post (benches/post/jitter.py, with tools/yantor_meas.py) prints
+* jitter_ps = rms noise of g1 - g2 / its slope where it passes through zero
+* (the row); jitter_vout_ps = rms noise of VOUT - VTH / VOUT's maximum slope
+* (the old figure, without the discriminator's noise) beside it; VOUT's
+* slope_mv_ns and vth_level_mv; and the noise shares of the row's noise by
+* block (share_*_pct), from the per-device noise of the preamplifier run.
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b jitter.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -23,15 +37,40 @@ vmask MASK 0 0
 
 .control
 set num_threads=1
+* ---- pass 1: VOUT's pulse with VTH far below; its maximum-slope level -----
 tran 20p 60n
 wrdata jitter_tran.txt v(xdut.vout)
-noise v(xdut.vout) vprobe dec 40 1e4 1e10
-setplot noise1
-wrdata jitter_noise_vout.txt onoise_spectrum
-noise v(xdut.vout, VTH) vprobe dec 40 1e4 1e10 1
-setplot noise3
-wrdata jitter_noise.txt onoise_spectrum
-setplot noise4
+let vrep0 = -1
+let tms = -1
+let vlev = -1
+meas tran vrep0 avg v(VREP) from=5n to=19n
+let dvo = deriv(v(xdut.vout))
+meas tran tms min_at dvo from=20n to=40n
+meas tran vlev find v(xdut.vout) at=tms
+let dvset = vrep0 - vlev
+* a failed measure keeps its sentinel: no threshold, no run
+if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (dvset <= 0) | (dvset > 0.05)
+  echo "jitter: ERROR, no maximum-slope level in pass 1 (dV = $&dvset V)"
+  quit 1
+end
+let dv_set_mv = dvset*1e3
+print dv_set_mv
+* ---- pass 2: VTH at that level: the preamplifier's output on the edge -----
+alter vdv dc = $&dvset
+tran 20p 60n
+wrdata jitter_tran2.txt v(xdut.xdisc.g1) v(xdut.xdisc.g2) v(xdut.vout) v(VTH)
+* ---- noise at pass 2's operating point -------------------------------------
+* (after each noise the current plot is its summary; `setplot previous` is
+* its spectrum: plot numbers are not fixed across analyses)
+noise v(xdut.xdisc.g1, xdut.xdisc.g2) vprobe dec 40 1e4 1e10 1
 print all > jitter_contrib.txt
+setplot previous
+wrdata jitter_noise_pre.txt onoise_spectrum
+noise v(xdut.vout, VTH) vprobe dec 40 1e4 1e10
+setplot previous
+wrdata jitter_noise.txt onoise_spectrum
+noise v(xdut.vout) vprobe dec 40 1e4 1e10
+setplot previous
+wrdata jitter_noise_vout.txt onoise_spectrum
 .endc
 .end

@@ -328,3 +328,61 @@ def test_count_pulses_missing_file():
                         "--level", "0.9"], capture_output=True, text=True)
     assert r.returncode != 0
     assert "no such file" in r.stderr
+
+
+# --------------------------------------------------------------------------
+# Slope at a crossing (the jitter bench: the preamplifier's differential
+# output through zero)
+# --------------------------------------------------------------------------
+
+# tanh through zero on 5-45 ps samples, central differences on a 1 ps grid:
+# linear interpolation of the samples costs well under 1% at the inflection
+DIFF_SLOPE_TOL = 0.01
+
+
+@pytest.mark.parametrize("vec,edge,sign", [(0, "rising", 1.0), (1, "falling", -1.0)])
+def test_slope_at_zero_crossing(vec, edge, sign):
+    t, v = ym.load_xy(CASES / "diff_cross.txt", vec=vec)
+    r = ym.slope_at_crossing(t, v, 0.0, edge, 5e-9, 1e-12)
+    assert r["t"] == pytest.approx(mc.DIFF_TC, abs=2e-12)
+    assert r["slope"] == pytest.approx(sign * mc.DIFF_SLOPE, rel=DIFF_SLOPE_TOL)
+
+
+def test_slope_at_crossing_piecewise_exact():
+    """cross_known.txt: 1 V in 10 ns down, 1 V in 10 ns up (30-40 ns); linear between
+    samples, so the slope at each crossing is exact."""
+    t, v = ym.load_xy(CASES / "cross_known.txt")
+    r = ym.slope_at_crossing(t, v, 0.25, "falling", None, 1e-12)
+    assert r["t"] == pytest.approx(17.5e-9, abs=1e-15)
+    assert r["slope"] == pytest.approx(-1e8, rel=1e-6)
+    r = ym.slope_at_crossing(t, v, 0.25, "rising", None, 1e-12)
+    assert r["t"] == pytest.approx(32.5e-9, abs=1e-15)
+    assert r["slope"] == pytest.approx(1e8, rel=1e-6)
+    r = ym.slope_at_crossing(t, v, 0.25, "falling", 30e-9, 1e-12)
+    assert r["t"] == pytest.approx(47.5e-9, abs=1e-15)
+    assert r["slope"] == pytest.approx(-1e8, rel=1e-6)
+
+
+def test_slope_at_crossing_noisy_ramp():
+    """The noisy ramp through its middle (0.275 V at 12 ns), 2 ns fit: the
+    slope within the ramp tolerance."""
+    t, v = ym.load_xy(CASES / "ramp_falling.txt")
+    mid = 0.5 * (mc.RAMP_V0 + mc.RAMP_V1)
+    r = ym.slope_at_crossing(t, v, mid, "falling", 11e-9, GRID, SMOOTH)
+    assert abs(r["t"] - 12e-9) < 0.2e-9
+    assert r["slope"] == pytest.approx(mc.RAMP_SLOPE, rel=RAMP_SLOPE_TOL)
+
+
+def test_slope_at_crossing_missing_raises():
+    t, v = ym.load_xy(CASES / "diff_cross.txt")
+    with pytest.raises(ym.MeasError, match="no falling crossing"):
+        ym.slope_at_crossing(t, v, 0.0, "falling", None, 1e-12)
+    with pytest.raises(ym.MeasError, match="no rising crossing"):
+        ym.slope_at_crossing(t, v, 0.0, "rising", 20e-9, 1e-12)
+
+
+def test_slope_at_crossing_too_near_the_end_raises():
+    t, v = ym.load_xy(CASES / "diff_cross.txt")
+    keep = t <= mc.DIFF_TC + 0.1e-9
+    with pytest.raises(ym.MeasError, match="too near the record's end"):
+        ym.slope_at_crossing(t[keep], v[keep], 0.0, "rising", None, 5e-12, 2e-9)

@@ -318,6 +318,48 @@ def crossing_time(t: np.ndarray, v: np.ndarray, level: float, edge: str,
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
+def slope_at_crossing(t: np.ndarray, v: np.ndarray, level: float, edge: str,
+                      after: float | None, dt: float, smooth: float = 0.0) -> dict:
+    """Slope where v crosses `level` on an `edge`: the first such crossing at
+    or after `after` (crossing_time), and the slope there.
+
+    v is put on a uniform grid of step dt over a span about the crossing
+    (the fit window and 20 grid steps on either side) and differentiated as
+    in max_slope (local_fit: central differences, or a least-squares line
+    over `smooth` seconds); the slope is interpolated at the crossing time.
+    Used where the discriminator decides: a differential preamplifier
+    output through zero, or VOUT through the threshold.
+
+    Returns a dict (SI units): t (s, the crossing), slope (V/s, signed:
+    < 0 on a falling edge). A slope of the wrong sign at the crossing (a
+    graze, or noise) raises MeasError.
+    """
+    _check_edge(edge)
+    tc = crossing_time(t, v, level, edge, after)
+    half = 0.5 * max(smooth, 0.0) + 20.0 * dt
+    if tc - t[0] < 0.5 * smooth + dt or t[-1] - tc < 0.5 * smooth + dt:
+        raise MeasError(f"the crossing at {tc:g} s lies too near the record's end "
+                        f"for a {smooth:g} s fit")
+    t0, t1 = max(t[0], tc - half), min(t[-1], tc + half)
+    keep = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[keep], [t1]))
+    vs = np.interp(ts, t, v)
+    tg, vg = uniform_grid(ts, vs, dt)
+    _, dv, h = local_fit(vg, dt, smooth)
+    if tg.size <= 2 * h:
+        raise MeasError(f"too few grid points about the crossing at {tc:g} s")
+    valid = slice(h, tg.size - h)
+    if not tg[valid][0] <= tc <= tg[valid][-1]:
+        raise MeasError(f"the crossing at {tc:g} s lies too near the record's end "
+                        f"for a {smooth:g} s fit")
+    slope = float(np.interp(tc, tg[valid], dv[valid]))
+    sign = -1.0 if edge == "falling" else 1.0
+    if not sign * slope > 0:
+        raise MeasError(f"slope {slope:g} V/s at the {edge} crossing of {level:g} V "
+                        f"at {tc:g} s has the wrong sign")
+    return {"t": tc, "slope": slope}
+
+
 # --------------------------------------------------------------------------
 # Noise and jitter
 # --------------------------------------------------------------------------

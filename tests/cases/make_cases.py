@@ -21,6 +21,10 @@ Cases (all times in s, levels in V):
   samples, so linear interpolation is exact (0.25 V falling: 17.5 ns and
   47.5 ns; rising: 32.5 ns); steps of 50-500 ps; a second vector holds the
   same wave inverted.
+- diff_cross.txt: a differential preamplifier output through zero: -0.3 V
+  before 10 ns, then 0.3 tanh((t - 12 ns)/0.5 ns) joined at 10 ns, so it
+  rises through zero at 12 ns with a slope of 0.6 V/ns (DIFF_SLOPE); steps of
+  5-45 ps; a second vector holds the same wave inverted (falling).
 - unreadable.txt: text that is not wrdata.
 - odd_columns.txt: three columns (wrdata writes pairs).
 """
@@ -43,6 +47,8 @@ NOISE_BAND = (1e4, 1e10)
 PULSE_BASE = 0.250
 PULSE_AMP = 20e-3
 PULSE_T0 = 10e-9
+DIFF_AMP, DIFF_TAU, DIFF_TC = 0.3, 0.5e-9, 12e-9
+DIFF_SLOPE = DIFF_AMP / DIFF_TAU          # V/s at the zero crossing
 
 
 def uneven_time(rng: np.random.Generator, t_end: float, breaks=(),
@@ -118,6 +124,14 @@ def cross_known() -> None:
     write("cross_known.txt", [t, v, t, 1.0 - v])
 
 
+def diff_cross() -> None:
+    rng = np.random.default_rng(13)
+    t = uneven_time(rng, 30e-9)
+    v = DIFF_AMP * np.tanh((t - DIFF_TC) / DIFF_TAU)
+    v = np.where(t < 10e-9, DIFF_AMP * np.tanh((10e-9 - DIFF_TC) / DIFF_TAU), v)
+    write("diff_cross.txt", [t, v, t, -v])
+
+
 def bad_files() -> None:
     with open(OUT / "unreadable.txt", "w", encoding="ascii") as fh:
         fh.write(HEADER)
@@ -134,6 +148,7 @@ def main(outdir: Path = HERE) -> None:
     noise_flat()
     pulses()
     cross_known()
+    diff_cross()
     bad_files()
 
 
