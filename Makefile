@@ -3,6 +3,8 @@
 #   make test   unit tests of the measurement code (tools/)
 #   make estimate  the main job: input resistance, slope, .noise output noise
 #               and jitter at the typical corner, labelled as an estimate
+#   make crossings each block's shortest bench at the crossings of the
+#               specification's ranges (outside CI): build/crossings/record.md
 #   make check  the tests and `signoff run` on each configuration in signoff/
 #   make clean  removes what these targets build
 
@@ -13,7 +15,7 @@ RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl pydeps test estimate check clean
+.PHONY: all rtl pydeps test estimate crossings check clean
 
 all: rtl
 
@@ -33,13 +35,32 @@ pydeps:
 test: pydeps
 	$(PYTHON) -m pytest -q tests
 
-# The main job: the rin and jitter benches at tt, run by ngspice in
-# build/estimate/ (the decks carry the typical corner's models), then read.
+# The main job: the rin and jitter benches at tt through the sign-off's
+# simulator (it supplies the kit's models from $$PDK_ROOT: no machine path in
+# a deck), then read from the run folders. signoff sim exits non-zero when a
+# row is missed at tt (the jitter row today), so its status does not stop the
+# target: tools/estimate.py fails when a run or a figure is missing.
 estimate: rtl pydeps
-	@mkdir -p build/estimate/rin build/estimate/jitter
-	cd build/estimate/rin && SPICE_USERINIT_DIR=$(CURDIR)/tools/spiceinit ngspice -b ../../../benches/rin.sp > run.log 2>&1
-	cd build/estimate/jitter && SPICE_USERINIT_DIR=$(CURDIR)/tools/spiceinit ngspice -b ../../../benches/jitter.sp > run.log 2>&1
-	$(PYTHON) tools/estimate.py build/estimate
+	@mkdir -p build
+	-signoff sim signoff/yantor.toml rin jitter --corner tt --out build/estimate > build/estimate.log 2>&1
+	@$(PYTHON) tools/estimate.py build/estimate || { tail -20 build/estimate.log; exit 1; }
+
+# Crossing corners, outside CI: each block's shortest bench once (bias:
+# startup; rcg: rin; tia and drv: fire; disc: offset, 5 seeded samples) where
+# the specification's ranges cross the locked corners: slow silicon at
+# -40 C and 1.98 V, fast silicon at 125 C and 1.62 V (signoff sim --at), and
+# slow silicon with res and cap low, fast with them high, at both
+# temperatures (tools/crossings.toml: the project's configuration plus four
+# corners; signoff sim --at cannot select the kit's res/cap files). The
+# record, with every run's rows and failures, is build/crossings/record.md.
+CROSS_BENCHES := rin startup fire offset
+crossings: rtl
+	@rm -rf build/crossings; mkdir -p build/crossings
+	-signoff sim signoff/yantor.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.98 --samples 5 -j 2 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log 2>&1
+	-signoff sim signoff/yantor.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 --samples 5 -j 2 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1
+	-signoff sim tools/crossings.toml $(CROSS_BENCHES) --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 5 -j 2 --out build/crossings/rescap > build/crossings/rescap.log 2>&1
+	$(PYTHON) tools/crossings_record.py build/crossings > build/crossings/record.md
+	@cat build/crossings/record.md
 
 # The README's test command: unit tests, then signoff run, whole, on each
 # configuration in signoff/ (not the included limits files). Only a last
