@@ -31,12 +31,21 @@ vmask MASK 0 0
 set num_threads=1
 * ---- pass 1: levels -------------------------------------------------------
 tran 5p 80n
+let vbase = -1
+let vrep0 = -1
+let tms = -1
+let vlev = -1
 meas tran vbase avg v(xdut.vout) from=15n to=29n
 meas tran vrep0 avg v(VREP) from=15n to=29n
 let dvo = deriv(v(xdut.vout))
 meas tran tms min_at dvo from=29.5n to=45n
 meas tran vlev find v(xdut.vout) at=tms
 let dvset = vrep0 - vlev
+* a failed measure keeps its sentinel: no threshold, no run
+if (vbase < 0) | (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvset) > 0.04)
+  echo "fire: ERROR, no maximum-slope level in pass 1 (dV = $&dvset V)"
+  quit 1
+end
 let baseline_mv = vbase*1e3
 let vrep_mv = vrep0*1e3
 let dv_mv = dvset*1e3

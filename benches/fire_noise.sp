@@ -65,19 +65,32 @@ xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
 
 .control
 set num_threads=1
-* ---- pass 1: the level of maximum slope of one photon at 30 ns ------------
-tran 5p 80.7n
+save v(xdut.vout) v(VREP) v(OUT) v(VDDD)
+* ---- pass 1: the level of maximum slope of one photon at 31.3 ns ----------
+tran 20p 80.7n
+let vrep0 = -1
+let tms = -1
+let vlev = -1
 meas tran vbase avg v(xdut.vout) from=15n to=31n
 meas tran vrep0 avg v(VREP) from=15n to=31n
 let dvo = deriv(v(xdut.vout))
 meas tran tms min_at dvo from=31.3n to=45n
 meas tran vlev find v(xdut.vout) at=tms
 let dvset = vrep0 - vlev
+* a failed measure keeps its sentinel: no threshold, no run
+if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvset) > 0.04)
+  echo "fire_noise: ERROR, no maximum-slope level in pass 1 (dV = $&dvset V)"
+  quit 1
+end
 let dv_mv = dvset*1e3
 print dv_mv
 * ---- pass 2: ten photons, noise on the threshold ----------------------------
+* 0.1 ns step limit: the noise's 2 ns values and 0.3 ns smoothing are
+* resolved, and ngspice refines its steps on the edges by its error control;
+* the former 10 ps limit (110,000 steps at least) ran into the 20-minute
+* time-out under load
 alter vdv dc = $&dvset
-tran 10p 1100.7n
+tran 50p 1100.7n 0 0.1n
 wrdata fire_noise_out.txt v(OUT) v(VDDD)
 .endc
 .end

@@ -49,7 +49,7 @@ meas tran tms min_at dvo from=20n to=40n
 meas tran vlev find v(xdut.vout) at=tms
 let dvset = vrep0 - vlev
 * a failed measure keeps its sentinel: no threshold, no run
-if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (dvset <= 0) | (dvset > 0.05)
+if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvset) > 0.04)
   echo "jitter: ERROR, no maximum-slope level in pass 1 (dV = $&dvset V)"
   quit 1
 end
