@@ -1,21 +1,39 @@
 YANTOR wake: enable to ready, whole channel, sequencer co-simulated
-* rtl/seq.sv runs in Icarus through d_cosim (benches/lib/seq_cosim.sp) and
-* drives PD and MASK; CLK at 40 MHz, RST_N released at 40 ns, EN rises at
-* 300 ns. Photons (1 pe, 10 nH):
-*   tpe  = 1960 ns, about 2.5 ns before READY: its HIT is high when MASK
-*          falls, and the driver's release latch must keep OUT low (D9);
-*   tpe2 = 2000 ns, just after READY: the crossing time at READY;
-*   tpe3 = 5500 ns: the settled crossing time.
-* VTH = VREP - dv_fixed, the typical corner's maximum-slope dV (D4).
-* The bench's post (benches/post/wake.py) reads wake_wave.txt and prints
-* ready_us (EN rise to READY rise), bias_err_pct (the channel's supply
-* current averaged over the 25 ns before READY, against its average over
-* 5575-5600 ns), tcross_shift_ps (photon-to-OUT delay at READY against
-* settled; tcross_shift_cmp_ps beside it times VOUT - VREP through the
-* settled pulse's maximum-slope level, without the discriminator) and
-* false_edges (OUT rises that no photon after READY explains); the
-* photon-to-OUT delays are printed beside them.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* rtl/seq.sv runs in Icarus through d_cosim (benches/lib/seq_cosim.sp); CLK at
+* 40 MHz, RST_N released at 40 ns. One transient (d_cosim serves one
+* transient a session: a second `tran` stalled, and after `reset` the
+* sequencer did not run), stopped at set times to set the threshold:
+*   0-400 ns     settled channel: sel = 1 holds PD and MASK low (operating
+*                point). Photon P0 at 20 ns with VTH far below (dV = 50 mV):
+*                at the stop at 60 ns the deck finds the level of VOUT's
+*                maximum slope, dv_own = VREP - that level (the corner's own
+*                threshold, design review R6, as the fire and jitter benches
+*                find theirs), and the settled supply current (5-19 ns).
+*                P1 at 360 ns at dv_own: the settled photon-to-OUT delay
+*   400 ns       sel = 0: the sequencer's PD and MASK (power-down, 0.9 us)
+*   1300 ns      EN rises; READY near 2962.5 ns; P3 at 2960 ns, 2.5 ns
+*                before READY (its HIT is high when MASK falls: OUT must stay
+*                low, D9); P4 at 3000 ns, the crossing time at READY
+* The threshold reaches VTH through the threshold DAC's 10 kohm and 4 pF
+* (lib/vthdac.sp, R11); the step to dv_own at 60 ns has settled (7.5 tau)
+* by P1. The power-down starts from the settled channel and lasts 0.9 us, as
+* between laser frames (the bench used to start from an operating point in
+* power-down); ipd_sleep_ua shows that the channel is off before EN rises.
+* The fixed-dV case (D4) beside the row: VOUT - VREP through -dv_fixed (the
+* typical corner's 5.6 mV) at P4 against P1, the discriminator's input
+* without its delay (a second wake-up at the fixed dV doubled the run).
+* The bench's post (benches/post/wake.py) prints ready_us, bias_err_pct
+* (supply current over the 25 ns before READY against settled),
+* tcross_shift_ps (P4's photon-to-OUT delay against P1's), false_edges (OUT
+* rises after the power-down that P4 does not explain) - the rows - and
+* beside them tcross_shift_fixed_ps, isup_peak_ma and isup_peak_ratio (the
+* supply current's peak from EN's rise to READY, and against settled),
+* tcross_shift_cmp_ps (VOUT - VREP through -dv_own) and dv_own_mv.
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b wake.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path; $ROOT in lib/seq_cosim.sp is the project's root).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -24,19 +42,80 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 .include ../ip/yantor.sp
 .include lib/sipm.sp
 .include lib/seq_cosim.sp
-.param vdd=1.8 npe=1 tpe=1960n lser=10n
-.param npe2=1 tpe2=2000n npe3=1 tpe3=5500n
-* the typical corner's dV (V), from the fire bench at tt
-.param dv=5.6m
+.include lib/vthdac.sp
+.param vdd=1.8
+* the typical corner's dV (mV), from the fire bench at tt
+.csparam dv_fixed_mv=5.6
 vclk  CLK   0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 vrst  RST_N 0 pwl(0 0 40n 0 40.1n {vdd})
-ven   EN    0 pwl(0 0 300n 0 300.1n {vdd})
-xseq  CLK RST_N EN PD MASK READY seqcosim
-.include lib/channel.sp
+ven   EN    0 pwl(0 0 1300n 0 1300.1n {vdd})
+xseq  CLK RST_N EN PDS MASKS READY seqcosim
+* sel = 1 holds the channel's PD and MASK low (the settled part); sel = 0
+* passes the sequencer's
+vsel  sel 0 dc 1
+bpd   PD   0 V = v(PDS)*(1 - v(sel))
+bmask MASK 0 V = v(MASKS)*(1 - v(sel))
+* harness as benches/lib/channel.sp, with four photons (1 pe, 10 nH)
+vdd   VDD  0 {vdd}
+vddd  VDDD 0 {vdd}
+vk    K 0 28
+xsipm A K sipm npe=1 tpe=20n npe2=1 tpe2=360n npe3=1 tpe3=2960n npe4=1 tpe4=3000n
+lser  A PAD 10n
+cpad  PAD 0 1p
+xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
+xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
+vprobe PAD IN dc 0
+evth  vthx 0 VREP 0 1
+vdv   vthx vthd dc 0.05
+rdac  vthd VTH {rdac}
+cdac  VTH 0 {cdac}
+cout  OUT 0 0.5p
+xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
 
 .control
 set num_threads=1
-tran 50p 5600n
+save v(OUT) v(xdut.vout) v(VREP) v(VTH) v(EN) v(READY) v(PD) v(MASK) i(vdd) i(vddd)
+* 0.2 ns step limit: ngspice refines its steps on the photons' and OUT's
+* edges by its error control, and the 10 nH bond's ringing holds the steps
+* near 0.25 ns anyway; a 50 ps limit made the bench four times slower
+stop when time > 60n
+tran 50p 3050n 0 0.2n
+* ---- at 60 ns: the own threshold from P0 --------------------------------
+let vrep0 = -1
+let tms = -1
+let vlev = -1
+let iset = 0
+let isup = -(i(vdd) + i(vddd))
+meas tran vrep0 avg v(VREP) from=5n to=19n
+meas tran iset avg isup from=5n to=19n
+let dvo = deriv(v(xdut.vout))
+meas tran tms min_at dvo from=20n to=40n
+meas tran vlev find v(xdut.vout) at=tms
+let dvown = vrep0 - vlev
+if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvown) > 0.04) | (iset <= 0)
+  echo "wake: ERROR, no maximum-slope level or settled current at 60 ns (dV = $&dvown V)"
+  quit 1
+end
+let dv_own_mv = dvown*1e3
+let isup_settled_ma = iset*1e3
+echo "dv_own_mv = $&dv_own_mv"
+echo "isup_settled_ma = $&isup_settled_ma"
+let dvf = dv_fixed_mv
+echo "dv_fixed_mv = $&dvf"
+set dvown_s = "$&dvown"
+alter vdv dc = $dvown_s
+delete all
+stop when time > 400n
+resume
+* ---- at 400 ns: the sequencer takes PD and MASK --------------------------
+alter vsel dc = 0
+delete all
+resume
+let tend = time[length(time)-1]
+if tend < 3049e-9
+  echo "wake: ERROR, the transient ended at $&tend s"
+  quit 1
+end
 let isup = -(i(vdd) + i(vddd))
 let dcmp = v(xdut.vout) - v(VREP)
 wrdata wake_wave.txt v(EN) v(READY) v(OUT) isup v(PD) v(MASK) v(xdut.vout) dcmp
