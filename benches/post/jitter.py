@@ -38,6 +38,7 @@ GROUPS = [
     ("share_drv_pct", r"^xdut\.xdrv\."),
     ("share_detector_pct", r"^xsipm\.|^xesd|^r\.?xsipm\."),
     ("share_thr_pct", r"^rdac$"),
+    ("share_vrep_pct", r"^xdut\.xtia\.(xmbt|xmbp\d|xmbn\d|xrcc)$"),
     ("share_replica_pct", r"^xdut\.xtia\.(xrlr\d+|xmpar\d|xmcar|xmpbr|xmcbr|xmsubr\d|xrrf)$"
                           r"|^xdut\.xrcg\.(xmbr\d|xmcr)$"),
 ]
