@@ -42,7 +42,8 @@ test: pydeps
 # target: tools/estimate.py fails when a run or a figure is missing.
 estimate: rtl pydeps
 	@mkdir -p build
-	-signoff sim signoff/yantor.toml rin jitter --corner tt --out build/estimate > build/estimate.log 2>&1
+	@signoff sim signoff/yantor.toml rin jitter --corner tt --out build/estimate > build/estimate.log 2>&1 \
+	  || echo "(signoff sim exited non-zero: a row missed at tt or a run failed; see build/estimate.log)"
 	@$(PYTHON) tools/estimate.py build/estimate || { tail -20 build/estimate.log; exit 1; }
 
 # Crossing corners, outside CI: each block's shortest bench once (bias:
