@@ -47,19 +47,27 @@ estimate: rtl pydeps
 	@$(PYTHON) tools/estimate.py build/estimate || { tail -20 build/estimate.log; exit 1; }
 
 # Crossing corners, outside CI: each block's shortest bench once (bias:
-# startup; rcg: rin; tia and drv: fire; disc: offset, 5 seeded samples) where
-# the specification's ranges cross the locked corners: slow silicon at
-# -40 C and 1.98 V, fast silicon at 125 C and 1.62 V (signoff sim --at), and
-# slow silicon with res and cap low, fast with them high, at both
-# temperatures (tools/crossings.toml: the project's configuration plus four
-# corners; signoff sim --at cannot select the kit's res/cap files). The
-# record, with every run's rows and failures, is build/crossings/record.md.
-CROSS_BENCHES := rin startup fire offset
+# startup; rcg: rin; tia and drv: fire; disc: offset) where the
+# specification's ranges cross the locked corners: slow silicon at -40 C and
+# 1.98 V, fast silicon at 125 C and 1.62 V (signoff sim --at), and slow
+# silicon with res and cap low, fast with them high, at both temperatures
+# (tools/crossings.toml: the project's configuration plus four corners;
+# signoff sim --at cannot select the kit's res/cap files). --samples applies
+# to every bench, so the nominal benches run with --samples 0 (one run each)
+# and offset, a sigma over mismatch, with 5 seeded samples. The record, with
+# signoff's verdicts and every failure, is build/crossings/record.md.
+CROSS_NOMINAL := rin startup fire
+X_SSHV  := signoff/yantor.toml --corner ss_cold --at vdd=1.98
+X_FFLV  := signoff/yantor.toml --corner ff_hot --at vdd=1.62
+X_RC    := tools/crossings.toml --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
 crossings: rtl
 	@rm -rf build/crossings; mkdir -p build/crossings
-	-signoff sim signoff/yantor.toml $(CROSS_BENCHES) --corner ss_cold --at vdd=1.98 --samples 5 -j 2 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log 2>&1
-	-signoff sim signoff/yantor.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.62 --samples 5 -j 2 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1
-	-signoff sim tools/crossings.toml $(CROSS_BENCHES) --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot --samples 5 -j 2 --out build/crossings/rescap > build/crossings/rescap.log 2>&1
+	-signoff sim $(X_SSHV) $(CROSS_NOMINAL) --samples 0 -j 2 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log 2>&1
+	-signoff sim $(X_SSHV) offset --samples 5 -j 2 --out build/crossings/ss_cold_1v98_offset > build/crossings/ss_cold_1v98_offset.log 2>&1
+	-signoff sim $(X_FFLV) $(CROSS_NOMINAL) --samples 0 -j 2 --out build/crossings/ff_hot_1v62 > build/crossings/ff_hot_1v62.log 2>&1
+	-signoff sim $(X_FFLV) offset --samples 5 -j 2 --out build/crossings/ff_hot_1v62_offset > build/crossings/ff_hot_1v62_offset.log 2>&1
+	-signoff sim $(X_RC) $(CROSS_NOMINAL) --samples 0 -j 2 --out build/crossings/rescap > build/crossings/rescap.log 2>&1
+	-signoff sim $(X_RC) offset --samples 5 -j 2 --out build/crossings/rescap_offset > build/crossings/rescap_offset.log 2>&1
 	$(PYTHON) tools/crossings_record.py build/crossings > build/crossings/record.md
 	@cat build/crossings/record.md
 

@@ -21,6 +21,10 @@ YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
 .include lib/sipm.sp
 .param vdd=1.8 npe=1 tpe=30n lser=10n dv=0.2
 .param npe2=0 tpe2=1 npe3=0 tpe3=2
+* gear integration: with the trapezoidal rule ngspice stopped ("timestep too
+* small", node xdut.xbias.dpr) at the photon's edge at ff, 125 C, 1.62 V
+* (make crossings); as in the fire_noise and startup benches
+.option method=gear
 * the typical corner's dV (mV), from this bench at tt
 .csparam dv_fixed_mv=5.6
 vpd   PD   0 0

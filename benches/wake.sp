@@ -75,11 +75,13 @@ xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
 .control
 set num_threads=1
 save v(OUT) v(xdut.vout) v(VREP) v(VTH) v(EN) v(READY) v(PD) v(MASK) i(vdd) i(vddd)
-* 0.2 ns step limit: ngspice refines its steps on the photons' and OUT's
+* 0.1 ns step limit: ngspice refines its steps on the photons' and OUT's
 * edges by its error control, and the 10 nH bond's ringing holds the steps
-* near 0.25 ns anyway; a 50 ps limit made the bench four times slower
+* near 0.25 ns anyway; at ff -40 C tcross_shift_ps read 49.9 ps with a
+* 0.2 ns limit and 62.2 ps with 0.1 ns (tcross_shift_cmp_ps 23.8 and 24.7):
+* the discriminator's delay at a few mV of overdrive is sensitive to steps
 stop when time > 60n
-tran 50p 3050n 0 0.2n
+tran 50p 3050n 0 0.1n
 * ---- at 60 ns: the own threshold from P0 --------------------------------
 let vrep0 = -1
 let tms = -1

@@ -9,27 +9,33 @@ import csv
 import os
 import sys
 
+SSHV = "signoff/yantor.toml --corner ss_cold --at vdd=1.98"
+FFLV = "signoff/yantor.toml --corner ff_hot --at vdd=1.62"
+RC = "tools/crossings.toml --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot"
+NOMINAL = "rin startup fire"
 RUNS = [
-    ("ss_cold_1v98", "signoff sim signoff/yantor.toml BENCHES --corner ss_cold --at vdd=1.98 --samples 5",
+    ("ss_cold_1v98", f"signoff sim {SSHV} {NOMINAL} --samples 0",
      "slow silicon, -40 C, supply at its high end (1.98 V); res and cap high as in ss_cold"),
-    ("ff_hot_1v62", "signoff sim signoff/yantor.toml BENCHES --corner ff_hot --at vdd=1.62 --samples 5",
+    ("ss_cold_1v98_offset", f"signoff sim {SSHV} offset --samples 5", "the same, offset"),
+    ("ff_hot_1v62", f"signoff sim {FFLV} {NOMINAL} --samples 0",
      "fast silicon, 125 C, supply at its low end (1.62 V); res and cap low as in ff_hot"),
-    ("rescap", "signoff sim tools/crossings.toml BENCHES --corner ss_rclow_cold,ss_rclow_hot,"
-               "ff_rchigh_cold,ff_rchigh_hot --samples 5",
+    ("ff_hot_1v62_offset", f"signoff sim {FFLV} offset --samples 5", "the same, offset"),
+    ("rescap", f"signoff sim {RC} {NOMINAL} --samples 0",
      "slow silicon with res and cap low (1.62 V), fast silicon with them high (1.98 V), "
      "each at -40 and 125 C"),
+    ("rescap_offset", f"signoff sim {RC} offset --samples 5", "the same, offset"),
 ]
 
 
 def main():
     d = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "crossings")
-    benches = os.environ.get("CROSS_BENCHES", "rin startup fire offset")
     print("# YANTOR crossing corners (make crossings)\n")
-    print(f"Benches: {benches} (bias: startup; rcg: rin; tia and drv: fire; disc: offset,"
-          " 5 seeded mismatch samples). Schematic netlists. Verdicts are signoff's.\n")
+    print("Benches: rin (rcg), startup (bias), fire (tia, drv), one run a corner; offset"
+          " (disc), sigma of 5 seeded mismatch samples. Schematic netlists. The verdicts"
+          " are signoff's.\n")
     for name, cmd, what in RUNS:
         print(f"## {name}: {what}\n")
-        print(f"`{cmd.replace('BENCHES', benches)} --out build/crossings/{name}`\n")
+        print(f"`{cmd} --out build/crossings/{name}`\n")
         log = os.path.join(d, f"{name}.log")
         if not os.path.isfile(log):
             print("FAILED: no log (the command did not run)\n")
