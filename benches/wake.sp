@@ -75,13 +75,14 @@ xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
 .control
 set num_threads=1
 save v(OUT) v(xdut.vout) v(VREP) v(VTH) v(EN) v(READY) v(PD) v(MASK) i(vdd) i(vddd)
-* 0.1 ns step limit: ngspice refines its steps on the photons' and OUT's
-* edges by its error control, and the 10 nH bond's ringing holds the steps
-* near 0.25 ns anyway; at ff -40 C tcross_shift_ps read 49.9 ps with a
-* 0.2 ns limit and 62.2 ps with 0.1 ns (tcross_shift_cmp_ps 23.8 and 24.7):
-* the discriminator's delay at a few mV of overdrive is sensitive to steps
+* 50 ps step limit: at ff -40 C tcross_shift_ps read 49.9, 62.2 and 70.4 ps
+* with limits of 0.2, 0.1 and 0.05 ns (tcross_shift_cmp_ps 23.8, 24.7,
+* 25.3): the discriminator's delay at a few mV of overdrive is sensitive to
+* the steps, and the figure is not settled to better than about 10 ps here.
+* The whole run costs about the same at 0.05 as at 0.2 ns: the 10 nH bond's
+* ringing and the edges hold ngspice's own steps well below the limit
 stop when time > 60n
-tran 50p 3050n 0 0.1n
+tran 50p 3050n 0 0.05n
 * ---- at 60 ns: the own threshold from P0 --------------------------------
 let vrep0 = -1
 let tms = -1
