@@ -59,7 +59,7 @@ test: pydeps
 # a deck), then read from the run folders. signoff sim exits non-zero when a
 # row is missed at tt (the jitter row today), so its status does not stop the
 # target: tools/estimate.py fails when a run or a figure is missing.
-estimate: rtl pydeps
+estimate: rtl layout pydeps
 	@mkdir -p build
 	@signoff sim signoff/yantor.toml rin jitter --corner tt --out build/estimate > build/estimate.log 2>&1 \
 	  || echo "(signoff sim exited non-zero: a row missed at tt or a run failed; see build/estimate.log)"
@@ -79,7 +79,7 @@ CROSS_NOMINAL := rin startup fire
 X_SSHV  := signoff/yantor.toml --corner ss_cold --at vdd=1.98
 X_FFLV  := signoff/yantor.toml --corner ff_hot --at vdd=1.62
 X_RC    := tools/crossings.toml --corner ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
-crossings: rtl
+crossings: rtl layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	-signoff sim $(X_SSHV) $(CROSS_NOMINAL) --samples 0 -j 2 --out build/crossings/ss_cold_1v98 > build/crossings/ss_cold_1v98.log 2>&1
 	-signoff sim $(X_SSHV) offset --samples 5 -j 2 --out build/crossings/ss_cold_1v98_offset > build/crossings/ss_cold_1v98_offset.log 2>&1
