@@ -59,7 +59,13 @@ def main():
     s_pre = need(j, "slope_pre_mv_ns", jit_log)
     jit = need(j, "jitter_ps", jit_log)
     jit_vout = need(j, "jitter_vout_ps", jit_log)
-    print("ESTIMATE at the typical corner (tt, 1.8 V, 27 C; schematic netlists; ngspice through")
+    nets = os.path.join(out, "netlists")
+    names = sorted(os.listdir(nets)) if os.path.isdir(nets) else []
+    drawn = [n.split(".")[0] for n in names if not n.endswith(".schematic.spice")]
+    schem = [n.split(".")[0] for n in names if n.endswith(".schematic.spice")]
+    views = (f"extracted from layout: {', '.join(drawn)}; schematic: {', '.join(schem)}"
+             if drawn else "schematic netlists")
+    print(f"ESTIMATE at the typical corner (tt, 1.8 V, 27 C; {views}; ngspice through")
     print(f"`signoff sim signoff/yantor.toml rin jitter --corner tt --out {os.path.relpath(out, ROOT)}`)")
     print("Not a sign-off: the rows are judged at every corner by `signoff run`.")
     print(f"  input resistance |Zin| at 10 MHz      = {rin:.1f} ohm"
