@@ -7,7 +7,11 @@ YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
 * OUT's pulses are counted by the bench's post (benches/post/fire.py, with
 * tools/yantor_meas.py) from the waveforms written here; the deck prints
 * the levels.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b fire.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -17,6 +21,10 @@ YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
 .include lib/sipm.sp
 .param vdd=1.8 npe=1 tpe=30n lser=10n dv=0.2
 .param npe2=0 tpe2=1 npe3=0 tpe3=2
+* gear integration: with the trapezoidal rule ngspice stopped ("timestep too
+* small", node xdut.xbias.dpr) at the photon's edge at ff, 125 C, 1.62 V
+* (make crossings); as in the fire_noise and startup benches
+.option method=gear
 * the typical corner's dV (mV), from this bench at tt
 .csparam dv_fixed_mv=5.6
 vpd   PD   0 0
@@ -27,12 +35,21 @@ vmask MASK 0 0
 set num_threads=1
 * ---- pass 1: levels -------------------------------------------------------
 tran 5p 80n
+let vbase = -1
+let vrep0 = -1
+let tms = -1
+let vlev = -1
 meas tran vbase avg v(xdut.vout) from=15n to=29n
 meas tran vrep0 avg v(VREP) from=15n to=29n
 let dvo = deriv(v(xdut.vout))
 meas tran tms min_at dvo from=29.5n to=45n
 meas tran vlev find v(xdut.vout) at=tms
 let dvset = vrep0 - vlev
+* a failed measure keeps its sentinel: no threshold, no run
+if (vbase < 0) | (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvset) > 0.04)
+  echo "fire: ERROR, no maximum-slope level in pass 1 (dV = $&dvset V)"
+  quit 1
+end
 let baseline_mv = vbase*1e3
 let vrep_mv = vrep0*1e3
 let dv_mv = dvset*1e3

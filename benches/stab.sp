@@ -9,6 +9,11 @@ YANTOR stab: regulation loop gain from the closed-loop follower response, 0 and 
 * pm_deg = 180 + phase(T) at |T| = 1, the worse of the two inductances;
 * gm_db = -|T| in dB where T's phase reaches -180 deg (99 if it never does);
 * fu_mhz: the unity-gain frequency at 10 nH.
+* Models: signoff supplies the corner's and drops the .lib line below. By
+* hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b stab.sp
+* (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
+* source path).
+.lib sky130.lib.spice tt
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
