@@ -25,8 +25,8 @@ YANTOR fire: one photoelectron (160 fC, 10 nH) at the maximum-slope threshold
 * small", node xdut.xbias.dpr) at the photon's edge at ff, 125 C, 1.62 V
 * (make crossings); as in the fire_noise and startup benches
 .option method=gear
-* the typical corner's dV (mV), from this bench at tt
-.csparam dv_fixed_mv=5.6
+* the typical corner's dV (mV), from this bench at tt (3.87 mV, drawn rcg and tia)
+.csparam dv_fixed_mv=3.9
 vpd   PD   0 0
 vmask MASK 0 0
 .include lib/channel.sp
@@ -34,7 +34,7 @@ vmask MASK 0 0
 .control
 set num_threads=1
 * ---- pass 1: levels -------------------------------------------------------
-tran 5p 80n
+tran 20p 80n
 let vbase = -1
 let vrep0 = -1
 let tms = -1
@@ -57,12 +57,12 @@ let vrep_offset_mv = (vrep0 - vbase)*1e3
 print baseline_mv vrep_mv dv_mv vrep_offset_mv
 * ---- pass 2: threshold at the maximum-slope level ----------------------------
 alter vdv dc = $&dvset
-tran 5p 80n
+tran 20p 80n
 wrdata fire_out.txt v(OUT) v(VDDD)
 * ---- pass 3: the typical corner's dV ----------------------------------------
 let dvfix = dv_fixed_mv*1e-3
 alter vdv dc = $&dvfix
-tran 5p 80n
+tran 20p 80n
 wrdata fire_out_fixed.txt v(OUT) v(VDDD)
 .endc
 .end

@@ -3,14 +3,14 @@ YANTOR fire_noise: ten photoelectrons with seeded noise at the discriminator
 * could cross the threshold again and give one photon two OUT pulses.
 * Pass 1 (threshold far, to 80.7 ns; run ends off the 2 ns grid): VOUT's baseline and VREP; the level of
 * maximum slope of a 1-pe pulse at 31.3 ns sets dV = VREP - level.
-* Pass 2: the same photon, then ten 1-pe photons (10 nH) every 100 ns from
+* Pass 2: the same photon, then ten 1-pe photons (10 nH) every 50 ns from
 * 101.3 ns (off the noise source's 2 ns grid); the threshold
 * VTH = VREP - dV carries seeded Gaussian noise (ngspice trrandom, a new
 * value every 2 ns smoothed by 0.3 ns, 1.0 mV rms: about VOUT - VTH's
 * integrated noise at the
 * typical corner, jitter bench), so the discriminator sees the signal and a
 * noise of that size and bandwidth. The post (benches/post/fire_noise.py)
-* counts OUT's pulses in each photon's 100 ns window: extra_pulses (more
+* counts OUT's pulses in each photon's 50 ns window: extra_pulses (more
 * than one in a window) and missed (none).
 * Models: signoff supplies the corner's and drops the .lib line below. By
 * hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b fire_noise.sp
@@ -54,7 +54,7 @@ encb  cbot 0 nz1 0 -1
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}
 vk    K 0 28
-xsipm A K sipm npe={npe} tpe={tpe} npe2=0 tpe2=1 npe3=0 tpe3=2 ntr={ntrain} ttr=101.3n ptr=100n
+xsipm A K sipm npe={npe} tpe={tpe} npe2=0 tpe2=1 npe3=0 tpe3=2 ntr={ntrain} ttr=101.3n ptr=50n
 lser  A PAD {lser}
 cpad  PAD 0 1p
 xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
@@ -90,7 +90,7 @@ print dv_mv
 * the former 10 ps limit (110,000 steps at least) ran into the 20-minute
 * time-out under load
 alter vdv dc = $&dvset
-tran 50p 1100.7n 0 0.1n
+tran 50p 600.7n 0 0.1n
 wrdata fire_noise_out.txt v(OUT) v(VDDD)
 .endc
 .end

@@ -37,7 +37,7 @@ set thr_worst = 0
 set dev_worst = 0
 foreach lval 10e-9 1e-15
   alter lser = $lval
-  tran 20p 420n
+  tran 0.1n 420n
   meas tran vb avg v(xdut.vout) from=20n to=29n
   meas tran vmn min v(xdut.vout) from=30n to=80n
   meas tran vb2 avg v(xdut.vout) from=180n to=199n
@@ -76,7 +76,7 @@ foreach n 100 1000
   alterparam npe = $n
   reset
   alter lser = 10e-9
-  tran 20p 260n
+  tran 0.1n 260n
   meas tran vb avg v(xdut.vout) from=20n to=29n
   meas tran inb avg v(IN) from=20n to=29n
   meas tran inmax max v(IN) from=30n to=230n

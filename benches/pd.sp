@@ -30,10 +30,10 @@ xseq  CLK RST_N EN PD MASK READY seqcosim
 
 .control
 set num_threads=1
-tran 0.5n 5u
-meas tran ia avg i(vdd) from=3u to=5u
-meas tran id avg i(vddd) from=3u to=5u
-meas tran pdmin min v(PD) from=1u to=5u
+tran 0.5n 2u
+meas tran ia avg i(vdd) from=1u to=2u
+meas tran id avg i(vddd) from=1u to=2u
+meas tran pdmin min v(PD) from=0.5u to=2u
 let idd_a_ua = -ia*1e6
 let idd_d_ua = -id*1e6
 let idd_ua = idd_a_ua + idd_d_ua

@@ -1,6 +1,7 @@
 YANTOR power: supply power enabled and idle, both supplies, from a transient
-* PD low, MASK low, no photon; the supply current of VDD and VDDD averaged
-* over 1 us after 4 us of settling. active_mw is the row's figure.
+* PD low, MASK low, no photon, from the operating point; the supply current
+* of VDD and VDDD averaged over 0.3-0.5 us (a wake-up from power-down is
+* the wake bench's). active_mw is the row's figure.
 * Models: signoff supplies the corner's and drops the .lib line below. By
 * hand, tt only, from benches/: SPICE_USERINIT_DIR=../tools/spiceinit ngspice -b power.sp
 * (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
@@ -15,18 +16,18 @@ YANTOR power: supply power enabled and idle, both supplies, from a transient
 .include lib/sipm.sp
 .param vdd=1.8 npe=0 tpe=30n lser=10n dv=0.02
 .param npe2=0 tpe2=1 npe3=0 tpe3=2
-vpd   PD   0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vpd   PD   0 0
 vmask MASK 0 0
 .include lib/channel.sp
 
 .control
 set num_threads=1
-tran 2n 5u
-meas tran ia avg i(vdd) from=4u to=5u
-meas tran id avg i(vddd) from=4u to=5u
+tran 5n 0.5u
+meas tran ia avg i(vdd) from=0.3u to=0.5u
+meas tran id avg i(vddd) from=0.3u to=0.5u
 let idd_a_ua = -ia*1e6
 let idd_d_ua = -id*1e6
-meas tran vv avg v(VDD) from=4u to=5u
+meas tran vv avg v(VDD) from=0.3u to=0.5u
 let active_mw = -(ia + id)*vv*1e3
 print idd_a_ua idd_d_ua active_mw
 .endc

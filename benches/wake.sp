@@ -10,17 +10,17 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 *                threshold, design review R6, as the fire and jitter benches
 *                find theirs), and the settled supply current (5-19 ns).
 *                P1 at 360 ns at dv_own: the settled photon-to-OUT delay
-*   400 ns       sel = 0: the sequencer's PD and MASK (power-down, 0.9 us)
-*   1300 ns      EN rises; READY near 2962.5 ns; P3 at 2960 ns, 2.5 ns
+*   400 ns       sel = 0: the sequencer's PD and MASK (power-down, 0.4 us)
+*   800 ns       EN rises; READY near 2462.5 ns; P3 at 2460 ns, 2.5 ns
 *                before READY (its HIT is high when MASK falls: OUT must stay
-*                low, D9); P4 at 3000 ns, the crossing time at READY
+*                low, D9); P4 at 2500 ns, the crossing time at READY
 * The threshold reaches VTH through the threshold DAC's 10 kohm and 4 pF
 * (lib/vthdac.sp, R11); the step to dv_own at 60 ns has settled (7.5 tau)
-* by P1. The power-down starts from the settled channel and lasts 0.9 us, as
-* between laser frames (the bench used to start from an operating point in
+* by P1. The power-down starts from the settled channel and lasts 0.4 us, twice
+* the sequencer's minimum sleep (the bench used to start from an operating point in
 * power-down); ipd_sleep_ua shows that the channel is off before EN rises.
 * The fixed-dV case (D4) beside the row: VOUT - VREP through -dv_fixed (the
-* typical corner's 5.6 mV) at P4 against P1, the discriminator's input
+* typical corner's 3.9 mV) at P4 against P1, the discriminator's input
 * without its delay (a second wake-up at the fixed dV doubled the run).
 * The bench's post (benches/post/wake.py) prints ready_us, bias_err_pct
 * (supply current over the 25 ns before READY against settled),
@@ -34,6 +34,9 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 * (tools/spiceinit/.spiceinit puts the kit's library under $PDK_ROOT on the
 * source path; $ROOT in lib/seq_cosim.sp is the project's root).
 .lib sky130.lib.spice tt
+* gear: with the trapezoidal rule the run stopped ("timestep too small",
+* MASK's source) at ss 125 C on the drawn rcg and tia
+.option method=gear
 .include ../ip/bias.sp
 .include ../ip/rcg.sp
 .include ../ip/tia.sp
@@ -44,11 +47,11 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 .include lib/seq_cosim.sp
 .include lib/vthdac.sp
 .param vdd=1.8
-* the typical corner's dV (mV), from the fire bench at tt
-.csparam dv_fixed_mv=5.6
+* the typical corner's dV (mV), from the fire bench at tt (drawn rcg and tia)
+.csparam dv_fixed_mv=3.9
 vclk  CLK   0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 vrst  RST_N 0 pwl(0 0 40n 0 40.1n {vdd})
-ven   EN    0 pwl(0 0 1300n 0 1300.1n {vdd})
+ven   EN    0 pwl(0 0 800n 0 800.1n {vdd})
 xseq  CLK RST_N EN PDS MASKS READY seqcosim
 * sel = 1 holds the channel's PD and MASK low (the settled part); sel = 0
 * passes the sequencer's
@@ -59,7 +62,7 @@ bmask MASK 0 V = v(MASKS)*(1 - v(sel))
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}
 vk    K 0 28
-xsipm A K sipm npe=1 tpe=20n npe2=1 tpe2=360n npe3=1 tpe3=2960n npe4=1 tpe4=3000n
+xsipm A K sipm npe=1 tpe=20n npe2=1 tpe2=360n npe3=1 tpe3=2460n npe4=1 tpe4=2500n
 lser  A PAD 10n
 cpad  PAD 0 1p
 xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
@@ -82,7 +85,7 @@ save v(OUT) v(xdut.vout) v(VREP) v(VTH) v(EN) v(READY) v(PD) v(MASK) i(vdd) i(vd
 * The whole run costs about the same at 0.05 as at 0.2 ns: the 10 nH bond's
 * ringing and the edges hold ngspice's own steps well below the limit
 stop when time > 60n
-tran 50p 3050n 0 0.05n
+tran 50p 2550n 0 0.05n
 * ---- at 60 ns: the own threshold from P0 --------------------------------
 let vrep0 = -1
 let tms = -1
@@ -115,7 +118,7 @@ alter vsel dc = 0
 delete all
 resume
 let tend = time[length(time)-1]
-if tend < 3049e-9
+if tend < 2549e-9
   echo "wake: ERROR, the transient ended at $&tend s"
   quit 1
 end

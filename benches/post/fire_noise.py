@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post of the fire_noise bench: OUT's pulses in each photon's 100 ns window
+"""Post of the fire_noise bench: OUT's pulses in each photon's 50 ns window
 (photons every 100 ns from 100 ns, ten of them), from fire_noise_out.txt
 (time, OUT, VDDD) in $SIGNOFF_DIR (or the folder given as the first
 argument). Prints extra_pulses (pulses beyond one in a window, summed),
@@ -13,7 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 import yantor_meas as ym  # noqa: E402
 
-T0, PERIOD, N = 100e-9, 100e-9, 10   # windows 100-200 ns, ...; photons at 101.3 ns + k 100 ns
+T0, PERIOD, N = 100e-9, 50e-9, 10    # windows 100-150 ns, ...; photons at 101.3 ns + k 50 ns
 
 
 def main():

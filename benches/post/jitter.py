@@ -27,23 +27,27 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "..", "tools"))
 import yantor_meas as ym  # noqa: E402
 
-# Noise groups of the plan's budget (architecture, "Budgets": shares of the
-# output noise power). Keys are instance paths under the channel (xdut).
+# Noise groups of the plan's budget (doc/design.rst, "Budgets": shares of
+# the output noise power). Keys are instance paths under the channel (xdut).
+# Groups inside rcg and tia need the schematic's device names: an extracted
+# cell's devices are renumbered, so there only the blocks' totals
+# (share_rcg_pct, share_tia_pct) are printed.
 GROUPS = [
-    ("share_amp_pct", r"^xdut\.xrcg\.(xmt|xmp1|xmp2|xmn3|xmn4|xmn5|xmn6|xmp7|xmp8)$"),
+    ("share_amp_pct", r"^xdut\.xrcg\.(xmt|xmp1|xmp2|xmn3|xmn4|xmn5|xmn6|xmp7|xmp8|xmbx|xmby)$"),
     ("share_rl_pct", r"^xdut\.xtia\.xrl$"),
-    ("share_bias_pct", r"^xdut\.xbias\.|^xdut\.xrcg\.(xrref|xrbn)$|^xdut\.xtia\.(xrbn|xrsub|xrt1)$"
-                       r"|^xdut\.xtia\.(xmst|xmsp1|xmsp2|xmsn1|xmsn2)$"),
+    ("share_bias_pct", r"^xdut\.xbias\.|^xdut\.xrcg\.(xrref|xrbn)$|^xdut\.xtia\.xrt1$"),
     ("share_disc_pct", r"^xdut\.xdisc\."),
     ("share_drv_pct", r"^xdut\.xdrv\."),
     ("share_detector_pct", r"^xsipm\.|^xesd|^r\.?xsipm\."),
     ("share_thr_pct", r"^rdac$"),
     ("share_vrep_pct", r"^xdut\.xtia\.(xmbt|xmbp\d|xmbn\d|xrcc)$"),
-    ("share_replica_pct", r"^xdut\.xtia\.(xrlr\d+|xmpar\d|xmcar|xmpbr|xmcbr|xmsubr\d|xrrf)$"
-                          r"|^xdut\.xrcg\.(xmbr\d|xmcr)$"),
 ]
-# everything else in rcg and tia: M1, the sinks, the mirror, I_SUB, clamp
+# everything else in rcg and tia: M1, the sinks, the mirror, the clamp
 OTHER = "share_input_pct"
+# the groups that need the schematic's names inside rcg and tia
+INNER = ("share_amp_pct", "share_rl_pct", "share_vrep_pct", OTHER)
+BLOCKS = [("share_rcg_pct", r"^xdut\.xrcg\."), ("share_tia_pct", r"^xdut\.xtia\.")]
+SCHEMATIC_PROBE = "xdut.xrcg.xm1"
 
 # a device's total: onoise_total.<m.path.model> or onoise_total_<r.path.part>
 MOS = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_[A-Za-z0-9_]+\s*=\s*(\S+)$")
@@ -89,21 +93,31 @@ def shares(path):
     # the same device: MOS totals above already exclude those, as the
     # pattern stops at the model name
     tot = total ** 2
+    schematic = SCHEMATIC_PROBE in power
     out = {name: 0.0 for name, _ in GROUPS}
     out[OTHER] = 0.0
+    for name, _ in BLOCKS:
+        out[name] = 0.0
     for dev, p in power.items():
+        for name, pat in BLOCKS:
+            if re.search(pat, dev):
+                out[name] += p
         for name, pat in GROUPS:
             if re.search(pat, dev):
                 out[name] += p
                 break
         else:
             out[OTHER] += p
-    # a group whose devices are gone (the tia's replica is being redesigned)
-    # stays at 0 and is named on stderr, so a pattern that no longer matches
-    # is seen
-    empty = [name for name, pat in GROUPS if not any(re.search(pat, d) for d in power)]
+    if not schematic:
+        for name in INNER:
+            del out[name]
+    # a group that matches no device stays at 0 and is named on stderr, so
+    # that a pattern which no longer matches is seen
+    empty = [name for name, pat in GROUPS
+             if name in out and not any(re.search(pat, d) for d in power)]
+    if not schematic:
+        empty.append("(rcg and tia extracted: no share inside them, only share_rcg_pct and share_tia_pct)")
     return {k: 100.0 * v / tot for k, v in out.items()}, power, tot, empty
-
 
 T_PH = 20e-9                 # the deck's photon
 BASE = (5e-9, 19e-9)         # baseline window before it

@@ -33,7 +33,7 @@ import yantor_meas as ym  # noqa: E402
 # the deck's times (s)
 T_SEL = 400e-9                      # the sequencer takes PD and MASK
 P1 = 360e-9                         # settled photon at dv_own
-P3, P4 = 2960e-9, 3000e-9           # across READY, at READY
+P3, P4 = 2460e-9, 2500e-9           # across READY, at READY
 WIN = 20e-9                         # an OUT rise this soon after a photon is its
 
 
