@@ -197,7 +197,8 @@ TIA_MIM = [[("xcc", 1), ("xct", 1)], [("xcdec", 1)]]
 # =============================================================================
 # Layers, by name from the kit's layer properties
 # =============================================================================
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+# the kit: PDK_ROOT must be set
+LYP = os.path.join(os.environ["PDK_ROOT"],
                    "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 

@@ -6,7 +6,8 @@
 import os
 import pya
 
-lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+# the kit: PDK_ROOT must be set
+lyp = os.path.join(os.environ["PDK_ROOT"],
                    "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 view = pya.LayoutView()
 view.load_layout(gds, lyp, True)
