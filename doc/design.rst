@@ -99,7 +99,9 @@ M1 (nfet_01v8_lvt, 300/0.15 in 30 fingers) carries I_B = 675 uA at tt at
 2.3 uA/um, moderate inversion: gm1 near 14 mS. Above the loop's unity gain
 the input is 1/(gm1 + gmb1), about 80-95 ohm from 100 to 300 MHz (the rin
 bench's zin100_ohm and zin300_ohm), and this sets the slope of the leading
-edge (D1). The sink MB is 67.5 units of VBN in 30 fingers of 11.25 um;
+edge (D1). The loop's gain is read by the stab bench from the closed-loop
+follower response, T = H/(1 - H) with H = v(IN)/v(vreff), because no probe
+can sit inside the drawn cell. The sink MB is 67.5 units of VBN in 30 fingers of 11.25 um;
 six more units take out the 60 uA that the clamp replica and the class-AB
 sense branch feed into IN. I_B went from 450 to 675 uA in the third jitter
 and input-resistance attempt (failure notes, "Third attempt"): gm1 and the
@@ -109,7 +111,7 @@ so Rin(10 MHz) at ss 125 C fell from 33 to 23 ohm.
 Regulation amplifier and loop
 -----------------------------
 A PMOS-input symmetrical OTA (B = 1) drives M1's gate G, the only
-high-impedance node, which carries C_G = 6.6 pF to ground: the dominant
+high-impedance node, which carries C_G = 6.4 pF to ground: the dominant
 pole. The pair (pfet_01v8_lvt, 300/0.35, 350 uA a side at tt) takes the
 tail's 700 uA (D10). Bleed sinks (20 units of VBN on each side, 200 uA at
 tt) take most of each side's current before the diode loads, so the loads
@@ -121,8 +123,10 @@ loads are low-Vt at 1.8 uA/um so that X and Y sit near 0.55 V and the pair
 stays saturated at ff 125 C, where its sources sit lowest (0.78 V). The
 input node is the loop's second pole, (gm1 + G_det)/(2 pi C_IN) with
 C_IN about 25 pF at high frequency (D2). The unity gain is a window: it
-runs from 32 MHz (ss 125 C) to 58 MHz (ff -40 C), low enough for 45 deg
-at ff -40 C and high enough for Rin(10 MHz) at ss 125 C. Phase margin and
+runs from 33 MHz (ss 125 C) to 57 MHz (ff -40 C), low enough for 45 deg
+at ff -40 C (46.4 deg extracted) and high enough for Rin(10 MHz) at
+ss 125 C (24.0 ohm extracted). C_G went from 7.3 to 6.4 pF to share these
+two thin margins. Phase margin and
 unity gain are the stab bench's pm_deg and fu_mhz, with 0 and 10 nH.
 
 Clamp and class-AB sink
@@ -135,6 +139,16 @@ class-AB sink (D6, D7): the sense device MF, M1/1.25 on G, is fed only
 a large input current lifts IN or pulls G down, MF's current falls, F rises,
 and a standard-Vt follower lifts the gate FS of the sink MAB (400/0.15),
 sized for the 100-pe peak (about 6 mA).
+
+Local filters
+-------------
+VREF reaches the pair through 16 k and 1.8 pF (100 ns with the divider's
+38 k, D3). The sinks' gate line (MB, the bleeds, the class-AB follower's
+sink) is VBN through 6 k into 10.8 pF of MIM and the sinks' own 9.6 pF of
+gate, 0.13 us: fast enough to settle by READY, and the 10.8 pF divides down
+the charge that IN's overload swing couples through the sinks' drains into
+their gates (without it the overload row read 6.4% at tt on the drawn
+core; failure notes 50 and 60).
 
 Power-down
 ----------

@@ -346,3 +346,25 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     helper function came back empty once that Layout was freed (keep the
     Layout alive); the kit's Magic device generators exist only under the
     binned names (sky130_fd_pr__res_high_po_0p69_...).
+
+## Overload on the drawn core
+
+60. **The sinks' bare gate line carried the overload into I_B.** With VBN's
+    filter cut to 6 k and the sinks' own gate capacitance (note 50), the
+    overload's swing at IN (up to 0.5-0.8 V) coupled through the 337 um
+    sink's drain-gate capacitance into its gate line, and I_B recovered over
+    about 100 ns: VL drifted back at 76 uV/ns 150 ns after the rectangle,
+    which the 5 ns high-pass turns into 0.4 mV at VOUT (6.4% of the 1-pe
+    amplitude at tt, 10.9% at ss 125 C, drawn core). Fix: 10.8 pF of MIM on
+    the line behind the same 6 k (0.13 us): 0.5% at tt, 4.0% at ss 125 C
+    (overload bench, drawn core, 0.1 ns step limit).
+61. **The overload bench took 18 CPU-minutes a corner on the drawn core.**
+    Its 20 ps print step limited every step to 20 ps over 1.4 us of
+    transients, and the extracted cells have about eight times the
+    schematic's devices (every finger a device). Fix: a 0.1 ns limit; the
+    figures moved by less than 2% of themselves (6.35 against 6.46% at tt on
+    the netlists of that time), 2.5 CPU-minutes.
+62. **The wake bench takes 16-17 CPU-minutes a corner on the drawn core**
+    with a 0.2 ns step limit, and about as long with 0.5 ns: ngspice's own
+    steps, not the limit, set its cost there. Not mended this issue: the
+    time-out is 45 minutes, and the CI's CPU time is a pending item.
