@@ -3,8 +3,12 @@
 * Folded cascode preamplifier with resistor loads, nfet differential stage with
 * an lvt pmos mirror, a pmos common-source stage matched to that mirror (its
 * trip tracks the mirror, so no inverter threshold enters the offset), one
-* inverter. 284 uA at tt (tail 180, cascode branches 2 x 20, stage 2 40,
-* stage 3 20, VCN replica 10). Hysteresis 0.7-1.2 mV, on only while HIT is high.
+* inverter. About 360 uA at tt (tail 190, cascode branches 2 x 40, stage 2
+* 40, stage 3 20, VCN and VSN replicas 2 x 10; the active-power row at ff
+* 125 C, 1.98 V leaves no more). Hysteresis about 1 mV, on only while HIT is
+* high. The jitter bench reads noise and slope at G1 - G2: stage 1 is sized
+* for that figure (gm of the pair up, gm of the fold sinks down, loads and
+* fold node faster), stage 2 and 3 decide.
 * Power-down (PD high): local copies of VBN/VBP are cut and parked, every
 * VDD-VSS path has an off standard-Vt device; HIT held low.
 * Sizes in um. Bias convention: VBN/VBP users are L=2, 5 um per 10 uA, drawn as
@@ -26,28 +30,38 @@ XPSN VBNL PDB VBN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 XPDN VBNL PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- stage 1: folded cascode, pmos lvt input pair ---------------------------
-* tail 180 uA (18 x 10 uA); Vsd >= 0.36 V at ss -40 C with INP = 0.40 V
-XMT TS VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=2 nf=18 ad=13.1 as=14.5 pd=95.2 ps=106
-* input pair: 30 um2 each for ~2.8 mV sigma (Avt 10.9 mV.um, pfet lvt); L=0.6
-* keeps gm/Id ~11 at 90 uA. Body at VDD: the body effect lifts TS by ~0.2 V at
-* ff 125 C, so F stays below TS down to INP = 0.15 V. Cin 70-82 fF.
-XM1 F1 INP TS VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7
-XM2 F2 INN TS VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 nf=4 ad=7.25 as=10.9 pd=51.2 ps=76.7
-* fold sinks 110 uA (11 x 10 uA): 90 uA of pair + 20 uA cascode branch;
-* 110 um2 each keeps their mismatch near 0.3 mV at the input
-XS1 F1 VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=55 l=2 nf=11 ad=8.7 as=8.7 pd=63.5 ps=63.5
-XS2 F2 VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=55 l=2 nf=11 ad=8.7 as=8.7 pd=63.5 ps=63.5
-* cascodes, 20 uA, weak inversion for gm (F pole ~0.2 ns)
-XC1 G1 VCN F1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XC2 G2 VCN F2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* VCN: 10 uA into a cascode replica over 35 kohm: F sits at ~0.33 V, clear of
-* the sinks' Vdsat (0.13-0.21 V) and below TS at the lowest input
+* tail 190 uA (19 x 10 uA); Vsd >= 0.36 V at ss -40 C with INP = 0.40 V
+XMT TS VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=95 l=2 nf=19 ad=14.5 as=14.5 pd=106 ps=106
+* input pair: 30 um2 each for ~2.8 mV sigma (Avt 10.9 mV.um, pfet lvt);
+* L=0.35 (the lvt minimum) for gm/Id ~13 at 95 uA (1.2 mS at tt; L=0.6 gave
+* 8.4). Body at VDD: the body effect lifts TS, so F stays below TS - Vdsat
+* at ff 125 C. Cin 63 fF at tt (INP alone, 100 MHz; 122 fF before).
+XM1 F1 INP TS VDD sky130_fd_pr__pfet_01v8_lvt w=86 l=0.35 nf=8 ad=12.5 as=15.6 pd=88.3 ps=110
+XM2 F2 INN TS VDD sky130_fd_pr__pfet_01v8_lvt w=86 l=0.35 nf=8 ad=12.5 as=15.6 pd=88.3 ps=110
+* fold sinks 135 uA (95 of pair + 40 of cascode branch) from their own line
+* VSN: W/L 1 per 10 uA, strong inversion, so gm/Id ~6 (0.9 mS; on VBN's
+* 2.5 per 10 uA they ran at gm/Id ~11 and were the largest noise source);
+* Vdsat 0.26 V at tt, 0.37 V at ss 125 C, under F. Less drain area on F.
+XS1 F1 VSN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
+XS2 F2 VSN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
+* VSN: 10 uA from VBPL into a sink replica; off with VBPL in power-down
+XSB VSN VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XS0 VSN VSN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* parks VSN in power-down
+XPDS VSN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* cascodes 40 uA (4 x replica), short for low C at G and F (F pole ~1.4 GHz)
+XC1 G1 VCN F1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+XC2 G2 VCN F2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* VCN: 10 uA into a cascode replica over ~31 kohm: F at 0.35 V at tt (0.26 at
+* ss -40 C, 0.48 at ff 125 C), above the sinks' Vdsat and 0.2 V or more
+* under TS at INP = 0.28 V
 XCB VCN VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XC0 VCN VCN FR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-XRC FR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36.7
-* loads 15 kohm to VDD: gain ~12 to G, no Vt mismatch, G at VDD-0.3 V
-XRG1 G1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
-XRG2 G2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XC0 VCN VCN FR VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC FR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=33
+* loads ~12.5 kohm to VDD: gain ~10 to G, 0.85-1.2 GHz to G, no Vt mismatch;
+* G at VDD-0.5 V (0.99 V at ss 125 C, 1.62 V: stage 2 keeps its tail)
+XRG1 G1 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2
+XRG2 G2 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2
 
 * ---- stage 2: nfet pair, lvt pmos mirror; B high while G1 > G2 -------------
 * tail 40 uA (4 x 10 uA); small pair: its offset is divided by stage 1's gain
@@ -68,9 +82,9 @@ XI2P HIT C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=
 XI2N HIT C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- hysteresis --------------------------------------------------------------
-* while HIT is high, ~0.8 uA leaves F2 (0.42/2 from VBNL): INP must rise
-* ~0.8 uA/gm1 = 0.7-1.2 mV above INN to release HIT; the switch sits at the
+* while HIT is high, ~1.3 uA leaves F2 (0.65/2 from VBNL): INP must rise
+* ~1.3 uA/gm1 = about 1 mV above INN to release HIT; the switch sits at the
 * source so HIT's edge does not kick F2
-XHS F2 VBNL HN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHS F2 VBNL HN VSS sky130_fd_pr__nfet_01v8 w=0.65 l=2 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XHW HN HIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends disc
