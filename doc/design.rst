@@ -214,13 +214,20 @@ Discriminator (disc) and driver (drv)
 =====================================
 
 The discriminator is a folded-cascode preamplifier with a low-Vt PMOS pair
-(30 um2 a device for 2.8 mV of pair sigma), resistor loads (no threshold
-mismatch), an NMOS second stage with a low-Vt mirror and a third stage
-matched to that mirror, then an inverter; about 1 mV of hysteresis acts
-only while HIT is high. Its input range is 0.15-0.40 V, which VREP
-(0.28-0.29 V) sits inside. The driver's release latch lets OUT follow HIT
-only after MASK has fallen with HIT low (D9); three tapered inverters drive
-0.5 pF in 0.36 ns (10-90%) at ss -40 C.
+(86/0.35, 30 um2 a device for about 2.8 mV of pair sigma, gm/Id near 13 at
+95 uA), fold sinks on their own bias line (VSN, W/L 1 per 10 uA: strong
+inversion, gm/Id near 6, so their noise current is low), cascodes at 40 uA
+and resistor loads of about 12.5 k (no threshold mismatch; gain about 10 to
+the G nodes, bandwidth 0.85-1.2 GHz); then an NMOS second stage with a
+low-Vt mirror and a third stage matched to that mirror, and an inverter;
+about 1 mV of hysteresis acts only while HIT is high. It draws about 360 uA
+at tt. Its input range is 0.15-0.40 V, which VREP (0.28-0.29 V) sits
+inside. The jitter bench takes noise and slope at the preamplifier's
+differential output G1 - G2, so the preamplifier's own noise and bandwidth
+count (R9): its first stage was resized for that figure (failure notes
+63-67), and it still adds 24-43% of the noise power there. The driver's
+release latch lets OUT follow HIT only after MASK has fallen with HIT low
+(D9); three tapered inverters drive 0.5 pF in 0.36 ns (10-90%) at ss -40 C.
 
 Sequencer (seq)
 ===============
@@ -247,8 +254,8 @@ Budgets
 Supply current at tt, 1.8 V (the power bench's active_mw is the measured
 total): bias 55 uA; I_B 675 uA; regulation amplifier 700 uA tail, 2 x 110 uA
 output branches, clamp and sense 60 uA; mirror output 340 uA; VREP buffer
-120 uA; discriminator 284 uA; driver and logic static. About 2.37 mA,
-4.3 mW against the 8 mW limit. The first-cut plan's 2.2 mA (3.0 mA where an
+120 uA; discriminator 360 uA; driver and logic static. About 2.5 mA,
+4.5 mW against the 8 mW limit (the power bench at tt). The first-cut plan's 2.2 mA (3.0 mA where an
 analysis shows it buys a row) is exceeded by none of it at tt; at
 ff 125 C, 1.98 V the channel draws about 3.8 mA (the bias is near-PTAT),
 which no row limits.

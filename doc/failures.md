@@ -368,3 +368,28 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     with a 0.2 ns step limit, and about as long with 0.5 ns: ngspice's own
     steps, not the limit, set its cost there. Not mended this issue: the
     time-out is 45 minutes, and the CI's CPU time is a pending item.
+
+## Discriminator and the whole-chain jitter
+
+63. **The discriminator doubled the jitter once it was measured.** With noise
+    and slope taken at the preamplifier's output (R9), jitter at tt read
+    51.6 ps against 31.3 ps from VOUT alone (schematic; 58.8 ps with the
+    drawn core): the fold sinks XS1/XS2 (110 uA on VBN at 2.5 um per 10 uA,
+    gm/Id about 11) were 19% of the noise power there, and the 15 k loads
+    held the preamplifier to about 0.4 GHz, so its output's slope was 7.8
+    times VOUT's against a gain of 12.8. Fix: the pair at L = 0.35 (gm/Id
+    about 13), fold sinks on their own line at W/L 1 per 10 uA (gm/Id about
+    6), cascodes at 40 uA, loads of about 12.5 k: 40.2 ps at tt, 57.4 and
+    61.2 ps at ss 125 C and ff 125 C (schematic), 46.4 / 67.6 / 70.5 ps with
+    the drawn core. Still open (pending): the hot corners.
+64. **More fold current raised the sinks' share to 31%** while they stayed
+    on VBN's density. Fix: their own line (note 63).
+65. **Sinks at W/L 0.5, L = 3 sat at the edge of triode** (Vdsat 0.36 V
+    against 0.38 V) and their gate-drain capacitance rose to 65 fF. Fix:
+    W/L 1 at L = 2.
+66. **A fold node at 0.52 V put the pair in triode at ff 125 C** (0.09 V
+    across it: gain 2.2, 117 ps). Fix: a 31 k replica resistor, 0.48 V there.
+67. **The jitter bench stopped with "timestep too small"** at the photon's
+    1 ps edge at ss 125 C for two variants of the sinks; drawing them as
+    nf = 6 with their true junctions ran at every corner. The bench has no
+    gear integration, unlike fire and fire_noise.
