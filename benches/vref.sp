@@ -4,7 +4,8 @@ YANTOR vref: the discriminator's input baseline against VREP, over mismatch and 
 * the input's leakage: no pair's offset enters it (doc/design.rst, "Output
 * coupling"). An operating point of the blocks that set it: bias, tia (the
 * VREP buffer, R_C and C_C) and the discriminator's input; M1's drain
-* current into the tia's mirror is an ideal 675 uA sink. At the corner's
+* current into the tia's mirror is a copy of the rcg's I_B sink on VBN, so
+* it follows the corner (an ideal 675 uA starved the mirror at ss -40 C). At the corner's
 * temperature, then at -40 C and 125 C in the same deck, so that one
 * mismatch sample is read at both temperatures.
 * Figures:
@@ -22,7 +23,8 @@ vdd   VDD  0 {vdd}
 vpd   PD   0 0
 vth   VTH  0 0.28
 xbias VDD 0 PD vbn vbp vbc vref vbl bias
-iiin  iout 0 675u
+* the rcg's I_B sink, 67.5 units of VBN (675 uA at tt)
+xsink iout vbn 0 0 sky130_fd_pr__nfet_01v8 w=337.5 l=2 nf=30 ad=48.9 as=52.2 pd=346 ps=369
 xtia  VDD 0 PD iout vout VREP vbp vbc vbl tia
 xdisc VDD 0 PD vout VTH vbn vbp hit disc
 
@@ -34,7 +36,7 @@ let vrep_mv = v(VREP)*1e3
 let vl_mv = v(xtia.vl)*1e3
 * an operating point that fell back to a transient or found the tia off
 if (vl_mv < 200) | (vl_mv > 1300) | (vrep_mv < 150) | (vrep_mv > 450)
-  echo "vref: the tia is not at its operating point"
+  echo "vref: the tia is not at its operating point (VL $&vl_mv mV, VREP $&vrep_mv mV)"
   quit 1
 end
 set off0_v = $&offset_mv

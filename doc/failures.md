@@ -393,3 +393,13 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     1 ps edge at ss 125 C for two variants of the sinks; drawing them as
     nf = 6 with their true junctions ran at every corner. The bench has no
     gear integration, unlike fire and fire_noise.
+
+## Threshold reference bench
+
+68. **The vref bench lost 35 of 150 samples in CI** ("the tia is not at its
+    operating point": VL at 72 mV, ss -40 C and ff -40 C): an ideal 675 uA
+    sink at the mirror's input asked for more than the mirror carries at the
+    cold corners, where I_B is near 470 uA, and the operating point found a
+    starved mirror. Fix: the sink is a copy of the rcg's I_B sink on VBN, so
+    it follows the corner; 60 of 60 samples at ss -40 C and ff -40 C then
+    ran (signoff sim, 30 samples each).
