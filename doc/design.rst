@@ -295,7 +295,11 @@ met or not built, with its best figure and cause.
 Figures and runs
 ================
 
-Figures in this document come from ``signoff sim signoff/yantor.toml`` on
-the schematic netlists at the five corners of the locked limits, on the
-commit that introduced the coupled output; the README's results table
-names the CI run that the released figures come from.
+Figures quoted as "extracted" or "drawn core" come from the CI run of
+commit b424356 (``bash .ci/run`` on a clean clone, 2026-12-22:
+``signoff run`` of ``signoff/yantor.toml`` and ``signoff/core.toml``, rcg
+and tia drawn and extracted, bias, disc and drv schematics) or, where a
+paragraph names it, from a ``signoff sim`` run of this session on the same
+netlists; figures quoted as "schematic" come from ``signoff sim
+--schematic`` runs named in the failure notes. The README's results table
+is that CI run's.

@@ -28,27 +28,27 @@ otherwise.
      - gm1 of 14 mS (I_B 675 uA); the slope taken from the transient with the
        front end's real Zin(s)
      - rin (zin100_ohm, zin300_ohm); jitter
-     - STATUS_D1
+     - open: ``|Zin|`` 86-94 ohm at 300 MHz and 78-117 ohm at 100 MHz (drawn core); jitter 35.4-70.5 ps, missed at ss 125 C and ff 125 C (pending)
    * - D2
      - the input node is the loop's second pole
      - high
      - the amplifier's unity gain kept inside a window, 33-57 MHz
      - stab (pm_deg, fu_mhz); rin at ss 125 C
-     - STATUS_D2
+     - closed: phase margin 46.2 deg (ff -40 C) to 56.3 deg; Rin(10 MHz) 10.2-23.9 ohm, met at every corner
    * - D3
      - bias-line noise unfiltered
      - medium
      - local RC filters of 100 ns or less on VREF, the sink gates and VBL; the
        output's high-pass removes the rest below 30 MHz
      - jitter (share_bias_pct, schematic run)
-     - STATUS_D3
+     - closed: bias lines 0.8-0.9% of the noise power at the preamplifier output (tt, ss 125 C, drawn core)
    * - D4
      - a PTAT baseline against an absolute threshold
      - high
      - the discriminator's input rests at VREP (a pin) through R_C; the
        bench's DAC sets VTH = VREP - dV
      - fire (pulses_fixed_dv, row fire_fixed_dv)
-     - STATUS_D4
+     - closed: fire_fixed_dv = 1 at every corner with the typical corner's 3.9 mV
    * - D5
      - sleep current of the clocked sequencer left out
      - medium
@@ -62,72 +62,72 @@ otherwise.
      - continuous class-AB sink from M1's gate, gate clamp; the coupled output
        and the 120 uA VREP buffer
      - overload (baseline_err_pct, in_dev_mv)
-     - STATUS_D6
+     - closed for the row: 0.32-3.9% (ss 125 C worst); IN still moves 250-790 mV (pending in-dev)
    * - D7
      - the class-A input saturated at a few pe
      - medium
      - class-AB sink sized for the 100-pe peak
      - overload (in_dev_100pe_mv, err_100pe_pct, err_1000pe_pct)
-     - STATUS_D7
+     - open: IN moves 170-199 mV at 100 pe (budget 50 mV, pending in-dev); 150 ns after 100 and 1000 pe the baseline is within 0.3-4.3% of A1
    * - D8
      - a short power-down must re-arm the start-up
      - high
      - start-up re-armed by every PD pulse; the sequencer holds PD 8 cycles
      - startup (started); fault startup_gate_tied
-     - STATUS_D8
+     - closed: started = 1 at every corner; the planted start-up fault fails the row (caught in CI)
    * - D9
      - MASK gating made false edges
      - medium
      - the driver's release latch
      - wake (false_edges, row wake_false_edges)
-     - STATUS_D9
+     - closed: 0 false edges at every corner
    * - D10
      - the amplifier's noise share on 800 uA
      - high
      - 700 uA in the pair; bleed sinks cut the loads' and outputs' current
        to about 110 uA
      - jitter (share_amp_pct, schematic run)
-     - STATUS_D10
+     - open for the jitter row: the rcg is 45-53% of the noise power at the preamplifier output (drawn core, no split inside it); 27% for the amplifier at tt on the schematic (this session's jitter run before the discriminator change)
    * - D11
      - 1 mV allocations at the low-gain corners
      - high
      - bias lines within 0.1% by READY (VBN filter 85 ns); the wake row's
        threshold is the corner's own
      - wake (tcross_shift_ps, bias_err_pct)
-     - STATUS_D11
+     - open: bias error at READY 0.21-1.97% (missed at ss -40 C); crossing shift 105-591 ps (pending)
    * - D12
      - low-Vt devices leak in power-down
      - high
      - a standard-Vt device off in power-down in every VDD-VSS path
      - pd at ff 125 C, 1.98 V
-     - STATUS_D12
+     - closed: 1.14 uA at ff 125 C, 1.98 V (limit 5)
    * - D13
      - VOUT's baseline between the preamplifier's windows
      - medium
      - the discriminator's input rests at VREP (0.28-0.29 V); VL's own level
        no longer reaches it
      - fire (baseline_mv)
-     - STATUS_D13
+     - closed: the discriminator's input rests at VREP, 280-291 mV at the five corners
    * - case 1
      - the threshold's reference droops after an overload
      - medium
      - VOUT rests on VREP; the VREP buffer absorbs the overload's kick
      - overload (thr_err_pct, row overload_threshold)
-     - STATUS_C1
+     - closed: VOUT - VREP within 0.42-2.2% of A1 150 ns after the rectangle
    * - case 2
      - noise on the trailing edge gives extra pulses
      - medium
      - about 1 mV of hysteresis while HIT is high; the high-pass's overshoot
        after a pulse moves VOUT away from the threshold
      - fire_noise (rows fire_noise, fire_noise_missed)
-     - STATUS_C2
+     - closed: 0 extra pulses and 0 missed photons at every corner
    * - R1
      - the threshold reference does not survive mismatch (21.5 mV sigma)
      - high
      - the replica and servo replaced by the high-pass returned to VREP: no
        pair's offset enters VOUT - VREP
      - vref (rows vref_offset, 30 seeds, and vref_drift)
-     - STATUS_R1
+     - closed: sigma 3e-13 to 4e-13 mV over 30 seeds, drift at most 1.8e-12 mV, every corner
    * - R2
      - the servo copies the replica's noise onto VOUT
      - medium
@@ -140,35 +140,35 @@ otherwise.
      - third jitter attempt from an analysis by band and device (failure notes
        41-47): I_B 675 uA, output high-pass, bleed sinks
      - rin (zin100_ohm, zin300_ohm); jitter
-     - STATUS_R3
+     - open: ``|Zin(300 MHz)|`` 86 ohm at tt (127 before); jitter from VOUT alone 34.1 ps at tt (44.9 before), over the whole chain 35.4-70.5 ps (pending)
    * - R4
      - Rin rises as 1/T squared
      - high
      - the unity-gain window widened with gm1 (I_B, the input node's pole);
        the bias stays near PTAT
      - rin at ss 125 C
-     - STATUS_R4
+     - closed for the row: Rin(10 MHz) 23.9 ohm at ss 125 C (33.0 before); the stretch row (15 ohm) is missed at three corners
    * - R5
      - wake-up set by the servo's start and a bias line's slewing
      - high
      - the servo is gone; the sinks' gate filter cut to 85 ns; the dead VBN
        filter in the tia removed; the wake current's peak printed
      - wake (bias_err_pct, isup_peak_ma)
-     - STATUS_R5
+     - open: wake_bias missed at ss -40 C (1.97%); the supply current peaks at 2.6-6.0 times its settled value at wake-up (isup_peak_ratio)
    * - R6
      - the wake row measured D4's fault
      - medium
      - the wake row's threshold is the corner's own maximum-slope level from a
        settled photon in the same deck; the fixed-dV shift printed beside it
      - wake (tcross_shift_ps, tcross_shift_fixed_ps)
-     - STATUS_R6
+     - closed for the bench: the row uses the corner's own level; the row itself is missed (105-591 ps, pending)
    * - R7
      - the overload kicks the amplifier's reference
      - high
      - VOUT no longer follows VREF's kick: the high-pass removes the slow
        recovery, the VREP buffer absorbs the kick through C_C
      - overload (baseline_err_pct, thr_err_pct)
-     - STATUS_R7
+     - closed: overload 0.32-3.9%, overload_threshold 0.42-2.2%
    * - R8
      - no parasitics at IN and VOUT
      - high
@@ -182,14 +182,14 @@ otherwise.
      - noise and slope at the preamplifier's output; the baseline servo, the
        only other loop, is gone; make estimate through signoff sim
      - jitter (jitter_ps); make estimate
-     - STATUS_R9
+     - closed: jitter_ps at the preamplifier's output (the discriminator adds 32-41% of the noise power there, pending disc-noise-share); make estimate through signoff sim
    * - R10
      - CI failed under load (startup bench over its time-out)
      - high
      - a short startup bench; time steps sized to what each bench measures;
        CI prints its CPU time
      - .ci/run (CPU time printed)
-     - STATUS_R10
+     - open: every bench within its time-out (wake 16-17 CPU-minutes a corner against 45); CI took 27 minutes wall and 175 CPU-minutes (pending ci-time)
    * - R11
      - the threshold comes from an ideal source
      - medium
@@ -198,4 +198,4 @@ otherwise.
      - every bench that drives VTH
      - closed: benches/lib/vthdac.sp in every such deck
 
-Run: RUN_LINE
+Run: the CI run of commit b424356 (`bash .ci/run` on a clean clone, 2026-12-22; `signoff run` of signoff/yantor.toml and signoff/core.toml, both SIGNOFF OPEN), drawn and extracted rcg and tia; the figures marked "schematic" come from this session's `signoff sim ... --schematic` runs named in the failure notes.

@@ -115,8 +115,6 @@ def shares(path):
     # that a pattern which no longer matches is seen
     empty = [name for name, pat in GROUPS
              if name in out and not any(re.search(pat, d) for d in power)]
-    if not schematic:
-        empty.append("(rcg and tia extracted: no share inside them, only share_rcg_pct and share_tia_pct)")
     return {k: 100.0 * v / tot for k, v in out.items()}, power, tot, empty
 
 T_PH = 20e-9                 # the deck's photon
@@ -173,6 +171,9 @@ def main():
     print("\n".join(lines))
     for name in empty:
         print(f"jitter post: note: group {name} matches no device (0 %)", file=sys.stderr)
+    if "share_amp_pct" not in sh:
+        print("jitter post: note: rcg and tia extracted (devices renumbered): shares by block only,"
+              " share_rcg_pct and share_tia_pct", file=sys.stderr)
     top = sorted(power.items(), key=lambda kv: -kv[1])[:8]
     print("largest contributors (share of the preamplifier output's noise power):",
           file=sys.stderr)
