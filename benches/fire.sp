@@ -34,7 +34,13 @@ vmask MASK 0 0
 .control
 set num_threads=1
 * ---- pass 1: levels -------------------------------------------------------
-tran 20p 80n
+* only the vectors read here: the extracted cells have about eight times
+* the schematic's nodes, each stored at every step
+save v(xdut.vout) v(VREP) v(OUT) v(VDDD)
+* 20 ps limit: the maximum-slope level needs fine steps on the 1-pe edge; the
+* run ends at 46 ns, after the last measure's window (to 45 ns): before, it
+* ran to 80 ns and read nothing after 45 ns
+tran 20p 46n
 let vbase = -1
 let vrep0 = -1
 let tms = -1
@@ -57,12 +63,15 @@ let vrep_offset_mv = (vrep0 - vbase)*1e3
 print baseline_mv vrep_mv dv_mv vrep_offset_mv
 * ---- pass 2: threshold at the maximum-slope level ----------------------------
 alter vdv dc = $&dvset
-tran 20p 80n
+* passes 2 and 3 count OUT's pulses over the whole 80 ns: a 0.1 ns step
+* limit (was 20 ps), as the photon's edges are breakpoints and ngspice's
+* error control refines the steps on VOUT's edge and on OUT's
+tran 20p 80n 0 0.1n
 wrdata fire_out.txt v(OUT) v(VDDD)
 * ---- pass 3: the typical corner's dV ----------------------------------------
 let dvfix = dv_fixed_mv*1e-3
 alter vdv dc = $&dvfix
-tran 20p 80n
+tran 20p 80n 0 0.1n
 wrdata fire_out_fixed.txt v(OUT) v(VDDD)
 .endc
 .end

@@ -38,14 +38,22 @@ vmask MASK 0 0
 .control
 set num_threads=1
 * ---- pass 1: VOUT's pulse with VTH far below; its maximum-slope level -----
-tran 20p 60n
+* only the vectors read here and by the post: the extracted cells have about
+* eight times the schematic's nodes, each stored at every step
+save v(xdut.vout) v(VREP) v(xdut.xdisc.g1) v(xdut.xdisc.g2) v(VTH)
+* 20 ps limit: the maximum-slope level and the slopes need fine steps on the
+* 1-pe edge. The run ends at 30 ns (it ran to 60 ns): VOUT's extreme, which
+* ends the leading edge, comes 1.1-1.3 ns after the photon at 20 ns (tt,
+* ss 125 C), so the search for the maximum slope ends at 30 ns (was 40 ns)
+* and still holds the whole leading edge.
+tran 20p 30n
 wrdata jitter_tran.txt v(xdut.vout)
 let vrep0 = -1
 let tms = -1
 let vlev = -1
 meas tran vrep0 avg v(VREP) from=5n to=19n
 let dvo = deriv(v(xdut.vout))
-meas tran tms min_at dvo from=20n to=40n
+meas tran tms min_at dvo from=20n to=30n
 meas tran vlev find v(xdut.vout) at=tms
 let dvset = vrep0 - vlev
 * a failed measure keeps its sentinel: no threshold, no run
@@ -57,9 +65,14 @@ let dv_set_mv = dvset*1e3
 print dv_set_mv
 * ---- pass 2: VTH at that level: the preamplifier's output on the edge -----
 alter vdv dc = $&dvset
-tran 20p 60n
+* to 30 ns as pass 1: the preamplifier's output passes through zero on the
+* edge 0.9-1.0 ns after the photon, and VTH's kickback is read to 5 ns after
+* that crossing
+tran 20p 30n
 wrdata jitter_tran2.txt v(xdut.xdisc.g1) v(xdut.xdisc.g2) v(xdut.vout) v(VTH)
 * ---- noise at pass 2's operating point -------------------------------------
+* the save list off again: the noise plots keep every device's share
+delete all
 * (after each noise the current plot is its summary; `setplot previous` is
 * its spectrum: plot numbers are not fixed across analyses)
 noise v(xdut.xdisc.g1, xdut.xdisc.g2) vprobe dec 40 1e4 1e10 1

@@ -32,12 +32,25 @@ iov   0 A dc 0 pwl(0 0 200n 0 200.2n {irect} 250n {irect} 250.2n 0)
 
 .control
 set num_threads=1
+* only the vectors the measures read: the extracted cells have about eight
+* times the schematic's nodes, each stored at every step
+save v(xdut.vout) v(VREP) v(IN)
 set err_worst = 0
 set thr_worst = 0
 set dev_worst = 0
 foreach lval 10e-9 1e-15
   alter lser = $lval
-  tran 0.1n 420n
+  * step limit at 10 nH 0.2 ns (was 0.1 ns): the rectangle's and the
+  * photon's edges are breakpoints and ngspice's error control refines the
+  * steps there; the errors 150 ns after moved by at most 0.08 % of A1
+  * (ss 125 C). At 0 nH 0.1 ns as before: with 0.2 ns the 1-pe amplitude
+  * there (a1_mv) moved by 2 % (ss 125 C). The run ends just after the
+  * 400 ns reading (it ran to 420 ns, with nothing read after 400 ns).
+  set tmx = 0.2n
+  if $lval < 1e-9
+    set tmx = 0.1n
+  end
+  tran 0.1n 401n 0 $tmx
   meas tran vb avg v(xdut.vout) from=20n to=29n
   meas tran vmn min v(xdut.vout) from=30n to=80n
   meas tran vb2 avg v(xdut.vout) from=180n to=199n
@@ -76,7 +89,10 @@ foreach n 100 1000
   alterparam npe = $n
   reset
   alter lser = 10e-9
-  tran 0.1n 260n
+  * ends just after the 230 ns reading (it ran to 260 ns); the 0.1 ns limit
+  * stays: with 0.2 ns the error 150 ns after 1000 pe, a reading of some
+  * 70 uV, doubled
+  tran 0.1n 231n
   meas tran vb avg v(xdut.vout) from=20n to=29n
   meas tran inb avg v(IN) from=20n to=29n
   meas tran inmax max v(IN) from=30n to=230n
