@@ -62,6 +62,9 @@ xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
 vprobe PAD IN dc 0 ac 0
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
+* running-state guesses for the operating point, as benches/lib/channel.sp
+.nodeset v(xdut.xbias.vn)=0.75 v(xdut.vbn)=0.74
+.option itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1
@@ -84,13 +87,24 @@ if (vrep0 < 0) | (tms < 0) | (vlev < 0) | (abs(dvset) > 0.04)
 end
 let dv_mv = dvset*1e3
 print dv_mv
+set dvset_s = "$&dvset"
 * ---- pass 2: ten photons, noise on the threshold ----------------------------
+* reset: pass 2's operating point starts afresh, as pass 1's did; from
+* pass 1's last state Newton failed at ss -40 C (the discriminator and the
+* driver's latch near their trip points) and ngspice's fallback ran past
+* the time-out (failure notes, "Overload, second pass").
 * 0.1 ns step limit: the noise's 2 ns values and 0.3 ns smoothing are
 * resolved, and ngspice refines its steps on the edges by its error control;
 * the former 10 ps limit (110,000 steps at least) ran into the 20-minute
 * time-out under load
-alter vdv dc = $&dvset
+reset
+alter vdv dc = $dvset_s
 tran 50p 600.7n 0 0.1n
+let tend = time[length(time)-1]
+if tend < 600e-9
+  echo "fire_noise: ERROR, pass 2 ended at $&tend s"
+  quit 1
+end
 wrdata fire_noise_out.txt v(OUT) v(VDDD)
 .endc
 .end

@@ -40,17 +40,11 @@ set thr_worst = 0
 set dev_worst = 0
 foreach lval 10e-9 1e-15
   alter lser = $lval
-  * step limit at 10 nH 0.2 ns (was 0.1 ns): the rectangle's and the
-  * photon's edges are breakpoints and ngspice's error control refines the
-  * steps there; the errors 150 ns after moved by at most 0.08 % of A1
-  * (ss 125 C). At 0 nH 0.1 ns as before: with 0.2 ns the 1-pe amplitude
-  * there (a1_mv) moved by 2 % (ss 125 C). The run ends just after the
-  * 400 ns reading (it ran to 420 ns, with nothing read after 400 ns).
-  set tmx = 0.2n
-  if $lval < 1e-9
-    set tmx = 0.1n
-  end
-  tran 0.1n 401n 0 $tmx
+  * 0.1 ns step limit at both inductances (0.2 ns at 10 nH moved the row's
+  * figure by 0.08% of A1 at ss 125 C, where its margin is thin). The run
+  * ends just after the 400 ns reading (it ran to 420 ns, with nothing read
+  * after 400 ns).
+  tran 0.1n 401n 0 0.1n
   meas tran vb avg v(xdut.vout) from=20n to=29n
   meas tran vmn min v(xdut.vout) from=30n to=80n
   meas tran vb2 avg v(xdut.vout) from=180n to=199n

@@ -1,7 +1,7 @@
 YANTOR startup: the bias block starts with the whole channel attached
 * The self-biased block is the bias (beta multiplier); the whole channel is
 * attached (D8), so the bias lines carry their real users. Three runs, each
-* a few us (gear integration, 10-20 ns print steps, five vectors saved):
+* a few us (gear integration, 10-20 ns print steps, six vectors saved):
 *   ref+c  VDD steady, PD high until 0.1 us, then low: the settled values are
 *          the mean over 2.0-2.5 us; then PD high 2.5-2.7 us (the sequencer's
 *          shortest power-down, 8 cycles of 40 MHz: the start-up must re-arm)

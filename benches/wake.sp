@@ -9,7 +9,12 @@ YANTOR wake: enable to ready, whole channel, sequencer co-simulated
 *                maximum slope, dv_own = VREP - that level (the corner's own
 *                threshold, design review R6, as the fire and jitter benches
 *                find theirs), and the settled supply current (5-19 ns).
-*                P1 at 360 ns at dv_own: the settled photon-to-OUT delay
+*                P2 at 320 ns and P1 at 360 ns at dv_own: P1's delay is the
+*                settled photon-to-OUT delay, with a photon 40 ns before it
+*                as P4 has P3 (a 1-pe pulse's 18 ns tail and the threshold
+*                DAC's recovery from the discriminator's kickback are still
+*                there 40 ns later: without P2 they shifted P4 alone by
+*                25-65 ps at VOUT and more at OUT)
 *   400 ns       sel = 0: the sequencer's PD and MASK (power-down, 0.4 us)
 *   800 ns       EN rises; READY near 2462.5 ns; P3 at 2460 ns, 2.5 ns
 *                before READY (its HIT is high when MASK falls: OUT must stay
@@ -58,11 +63,13 @@ xseq  CLK RST_N EN PDS MASKS READY seqcosim
 vsel  sel 0 dc 1
 bpd   PD   0 V = v(PDS)*(1 - v(sel))
 bmask MASK 0 V = v(MASKS)*(1 - v(sel))
-* harness as benches/lib/channel.sp, with four photons (1 pe, 10 nH)
+* harness as benches/lib/channel.sp, with five photons (1 pe, 10 nH; P2 is
+* the detector's pulse train, one pulse before the end of the run)
 vdd   VDD  0 {vdd}
 vddd  VDDD 0 {vdd}
 vk    K 0 28
 xsipm A K sipm npe=1 tpe=20n npe2=1 tpe2=360n npe3=1 tpe3=2460n npe4=1 tpe4=2500n
++ ntr=1 ttr=320n ptr=10u
 lser  A PAD 10n
 cpad  PAD 0 1p
 xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
@@ -74,18 +81,25 @@ rdac  vthd VTH {rdac}
 cdac  VTH 0 {cdac}
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
+* running-state guesses for the operating point, as benches/lib/channel.sp
+.nodeset v(xdut.xbias.vn)=0.75 v(xdut.vbn)=0.74
+.option itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1
 save v(OUT) v(xdut.vout) v(VREP) v(VTH) v(EN) v(READY) v(PD) v(MASK) i(vdd) i(vddd)
-* 50 ps step limit: at ff -40 C tcross_shift_ps read 49.9, 62.2 and 70.4 ps
-* with limits of 0.2, 0.1 and 0.05 ns (tcross_shift_cmp_ps 23.8, 24.7,
-* 25.3): the discriminator's delay at a few mV of overdrive is sensitive to
-* the steps, and the figure is not settled to better than about 10 ps here.
-* The whole run costs about the same at 0.05 as at 0.2 ns: the 10 nH bond's
-* ringing and the edges hold ngspice's own steps well below the limit
+* Steps: 0.1 ns limit, and trtol back to ngspice's default of 7 (d_cosim,
+* an XSPICE device, sets it to 1 unless xtrtol is given): 27,000 steps
+* against 53,000 at 0.05 ns and trtol 1, half the CPU time on the drawn
+* core. On the drawn core, tt and ss 125 C, the two settings gave
+* tcross_shift_ps 2.6 / 13.6 and 12.1 / 1.5 ps, bias_err_pct equal to
+* 0.005%, dv_own_mv 4.39 / 4.07 and 3.72 / 3.65: the crossing shift is
+* settled to about 10 ps (the discriminator's delay at a few mV of
+* overdrive is sensitive to the steps); a 0.2 ns limit moved dv_own by
+* 0.35-0.64 mV and the shift by 35-48 ps, so it is not used
+set xtrtol=7
 stop when time > 60n
-tran 50p 2550n 0 0.05n
+tran 50p 2550n 0 0.1n
 * ---- at 60 ns: the own threshold from P0 --------------------------------
 let vrep0 = -1
 let tms = -1

@@ -78,9 +78,17 @@ Bias (bias)
 ===========
 
 A beta multiplier (K = 4) with a res_high_po resistor sets I0 = 5 uA at tt.
-VBN and VBP are diode lines at 10 uA (a 5/2 unit); VBC is a replica of the
-mirror device over 70 k, so the mirror's low-Vt cascodes keep about 0.35 V
-of Vsd at every corner; VREF is 0.475 of an nfet diode's Vgs at the core's
+VBN and VBP are diode lines at 50 uA (25/2 diodes in five fingers of the
+5/2 unit, so every user's ratio to the line is that of the shared
+convention, 5 um per 10 uA at L = 2); VBC is a replica of the mirror device
+at 20 uA over 17.5 k, so the mirror's low-Vt cascodes keep about 0.35 V of
+Vsd at every corner. The lines run at ten and four times I0 for their
+speed, not their accuracy: VBN feeds the rcg's sinks through a 6 k,
+about 20 pF filter (section "Local filters"), and at 10 uA the diode's
+1/gm of about 10 k made that line settle with 0.3 us, which left the supply
+current 1.7-2% low at READY at ss -40 C (failure notes, "Wake-up"). At
+50 uA the diode's 1/gm is about 2 k and the line settles with about
+0.15 us; VREF is 0.475 of an nfet diode's Vgs at the core's
 density (0.35 V), and VBL a tap at 0.8 VREF. The start-up device injects
 into the core until a copy of the core current charges its gate node; every
 PD pulse discharges that node, so every start-up is armed (D8). One-shot
@@ -138,14 +146,20 @@ class-AB sink (D6, D7): the sense device MF, M1/1.25 on G, is fed only
 50 uA, so at rest it sits in triode with its drain F a few mV above IN;
 a large input current lifts IN or pulls G down, MF's current falls, F rises,
 and a standard-Vt follower lifts the gate FS of the sink MAB (400/0.15),
-sized for the 100-pe peak (about 6 mA).
+sized for the 100-pe peak (about 6 mA). The follower's own sink, 10 units
+of VBN (100 uA), releases FS within a few ns once F falls; at rest the
+follower is off and FS sits at VSS, so it draws nothing. With 20 uA there
+the sink kept pulling after each of the overload's edges, IN fell to
+0.09 V, and MB's channel charge, as it left saturation, kicked the sinks'
+gate line (failure notes, "Overload, second pass").
 
 Local filters
 -------------
 VREF reaches the pair through 16 k and 1.8 pF (100 ns with the divider's
 38 k, D3). The sinks' gate line (MB, the bleeds, the class-AB follower's
 sink) is VBN through 6 k into 10.8 pF of MIM and the sinks' own 9.6 pF of
-gate, 0.13 us: fast enough to settle by READY, and the 10.8 pF divides down
+gate, 0.13 us, and about 0.15 us with the bias line's own 2 k: settled
+to 0.1% by READY, and the 10.8 pF divides down
 the charge that IN's overload swing couples through the sinks' drains into
 their gates (without it the overload row read 6.4% at tt on the drawn
 core; failure notes 50 and 60).
@@ -252,13 +266,15 @@ Budgets
 =======
 
 Supply current at tt, 1.8 V (the power bench's active_mw is the measured
-total): bias 55 uA; I_B 675 uA; regulation amplifier 700 uA tail, 2 x 110 uA
-output branches, clamp and sense 60 uA; mirror output 340 uA; VREP buffer
-120 uA; discriminator 360 uA; driver and logic static. About 2.5 mA,
-4.5 mW against the 8 mW limit (the power bench at tt). The first-cut plan's 2.2 mA (3.0 mA where an
-analysis shows it buys a row) is exceeded by none of it at tt; at
-ff 125 C, 1.98 V the channel draws about 3.8 mA (the bias is near-PTAT),
-which no row limits.
+total): bias 150 uA (the VBN and VBP lines at 50 uA each, for wake-up's
+settling: section "Bias"); I_B 675 uA; regulation amplifier 700 uA tail,
+2 x 110 uA output branches, clamp and sense 60 uA; mirror output 340 uA;
+VREP buffer 120 uA; discriminator 360 uA; driver and logic static. About
+2.6 mA, 4.7 mW against the 8 mW limit. The first-cut plan's 2.2 mA is
+exceeded by the third jitter attempt's I_B and by the wake-up's bias
+lines; the ceiling of 3.0 mA at tt, allowed where an analysis shows that
+it buys a row, holds. At ff 125 C, 1.98 V the channel draws about 4.1 mA
+(the bias is near-PTAT), which no row limits.
 
 Jitter (limit 50 ps; stretch 30 ps): slope and noise both at the
 discriminator's preamplifier output from the jitter bench. Noise shares of
@@ -270,17 +286,40 @@ VREF, the sink gate and VBL); discriminator 10% or less.
 Input resistance (limit 25 ohm, stretch 15 ohm): worst at ss 125 C, where
 the bias current and both gm are lowest relative to the capacitances.
 
-Overload (limit 5% of the 1-pe amplitude, 150 ns after): the high-pass and
-the VREP buffer set it; IN itself still moves 200-600 mV during the 3.2 mA
+Overload (limit 5% of the 1-pe amplitude, 150 ns after): the high-pass,
+the VREP buffer and the class-AB sink's release set it (section "Clamp and
+class-AB sink"); IN itself still moves a few hundred mV during the 3.2 mA
 rectangle (D6's +-50 mV budget is not met; pending row in-dev).
 
 Power-down (limit 5 uA at ff 125 C, 1.98 V): analog and driver 3 uA or less;
 the sequencer's sleep current is counted once its gate-level netlist joins
 the pd bench (a later issue).
 
-Wake-up (limits 2 us, 1% bias error, 50 ps crossing shift): READY 64 cycles
-after PD falls; the bias lines and their local filters settle within
-1.5 us.
+Wake-up (limits 2 us, 1% bias error, 50 ps crossing shift): READY 64
+cycles after PD falls (1.6 us); the bias lines and their local filters
+settle with about 0.15 us (section "Local filters"), so the bias error at
+READY is a few tenths of a percent at most. Supply current's peak at
+wake-up (the wake bench's isup_peak_ma and isup_peak_ratio): at most six
+times the settled current. It comes within a few ns of PD's fall, while
+the lines and filters charge, and is drawn from the supply's decoupling;
+the settled current is reached well before READY.
+
+Crossing corners
+================
+
+Besides the five locked corners, each block's shortest bench runs once
+where the specification's ranges cross them (``make crossings``, outside
+CI: rin, startup and fire with one run a corner, offset with five seeded
+samples; rcg and tia drawn and extracted; record in
+``build/crossings/record.md``): slow silicon at -40 C and 1.98 V,
+fast silicon at 125 C and 1.62 V, and slow silicon with the resistor and
+capacitor corners low, fast with them high, at both temperatures. The run
+on the netlists of the commit that adds this section: fire, startup and
+offset (2.2-2.6 mV) hold everywhere; Rin(10 MHz) reads 15.3 ohm at ss
+-40 C, 1.98 V, 24.4 ohm at ff 125 C, 1.62 V, 8.5-23.0 ohm on three of the
+resistor and capacitor crossings, and 35.3 ohm at fast silicon with high
+resistors and capacitors at 125 C, over the 25 ohm limit (failure notes,
+"Crossing corners"; pending row crossing-rin).
 
 Benches and rows
 ================

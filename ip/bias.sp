@@ -3,10 +3,10 @@
 * Beta-multiplier (constant-gm) reference, resistor in res_high_po, 1.8 V
 * devices only. Core branch current I0 = 5.0 uA at tt (3.4 uA ss -40, 5.1 uA
 * ss 125, 5.2 uA ff -40, 7.9 uA ff 125; moderate inversion, constant gm*R).
-* Lines, per the shared bias conventions:
-*   VBN   diode nfet_01v8 W/L = 5/2 carrying 2*I0 = 10 uA
-*   VBP   diode pfet_01v8 W/L = 5/2 carrying 2*I0 = 10 uA
-*   VBC   a replica of the tia mirror's device over 70 k, I0 = 5 uA: VDD - VBC ~ 1.0 V at tt
+* Lines, at the shared bias conventions' density (5 um per 10 uA at L = 2):
+*   VBN   diode nfet_01v8 W/L = 25/2 carrying 10*I0 = 50 uA
+*   VBP   diode pfet_01v8 W/L = 25/2 carrying 10*I0 = 50 uA
+*   VBC   a replica of the tia mirror's device over 17.5 k, 4*I0 = 20 uA: VDD - VBC ~ 1.0 V at tt
 *   VREF  0.475 x Vgs of an nfet diode at the core's density: 0.346-0.358 V
 *   VBL   0.8 VREF, a tap of the same divider (the tia's baseline target)
 *         over the five corners (the diode's Vth falls as I0 rises)
@@ -14,13 +14,13 @@
 * copy of its current (xmsc) charges su to VDD and xmsu is off for good, with
 * no static current. Every PD pulse pulls su back to VSS (re-arm, D8).
 * Wake boost: after each PD release, VBP is pulled down and VBN up by a
-* one-shot switch path until a detector (half the line's diode, gate on the
+* one-shot switch path until a detector (a tenth of the line's diode, gate on the
 * line) outruns a reference set to 0.7 of its final current; the reference is
 * then switched off, so the one-shot draws no static current either. Armed
 * by PD, like the start-up.
 * Power-down (PD = 1): VBN, VREF to VSS; VBP, VBC to VDD; core VN to VSS,
 * VP to VDD; every VDD-VSS path has a standard-Vt device that is off.
-* Supply current at tt: about 55 uA (core 10, VBN 10, VBP 10, VBC 5, VREF 20).
+* Supply current at tt: about 150 uA (core 10, VBN 50, VBP 50, VBC 20, VREF 20).
 *
 * Ports: VDD VSS PD VBN VBP VBC VREF VBL (VBL, more than the plan's list:
 * the tia's baseline target, 0.8 VREF)
@@ -31,14 +31,14 @@ xmip pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xmin pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- core: beta multiplier, K = 4
-* unit nfet 2.5/2 at I0 = 5 uA: same density as the VBN diode (5/2 at 10 uA)
+* unit nfet 2.5/2 at I0 = 5 uA: same density as the VBN diode (25/2 at 50 uA)
 xmn1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * four units of xmn1 (K = 4): I0*R = Vgs1 - Vgs2 = 81 mV at tt
 xmn2a vp vn ns VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn2b vp vn ns VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn2c vp vn ns VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn2d vp vn ns VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* R = 16 kohm (48 squares): sets I0 = 5.0 uA at tt, so VBN and VBP carry 10 uA
+* R = 16 kohm (48 squares): sets I0 = 5.0 uA at tt, so VBN and VBP carry 50 uA
 xrs ns VSS VSS sky130_fd_pr__res_high_po w=0.69 l=33
 * pfet mirror 5/2 at 1 uA/um: wide, so VP keeps xmn2 saturated at ss -40, 1.62 V
 xmp1 vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -59,34 +59,37 @@ xmsr su PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * 10-30 fF MOS capacitor on su: keeps xmsu on through a 10 ns VDD ramp
 xcsu VSS su VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- VBN: 2*I0 into the convention's diode
-* two units of xmp1: 10 uA
-xmbns1 VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmbns2 VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* VBN reference diode: nfet_01v8 5/2 at 10 uA (shared convention)
-xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- VBN: 10*I0 into a diode at the convention's density
+* ten units of xmp1: 50 uA
+xmbns1 VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
+xmbns2 VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
+* VBN diode 25/2 at 50 uA (1/gm ~ 2 k): the rcg's sink-gate filter (6 k)
+* and its 19 pF of MIM and gates settle in ~0.15 us after wake-up; a 5/2
+* diode at 10 uA left 0.3 us and 1.7% of bias error at READY, ss -40 C
+xmbn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
 * PD: VBN to VSS (6 pF of users' gates in a few tens of ns)
 xmbnpd VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- VBP: 2*I0 out of the convention's diode
-* two units of xmn1: 10 uA
-xmbps1 VBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmbps2 VBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* VBP reference diode: pfet_01v8 5/2 at 10 uA (shared convention)
-xmbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- VBP: 10*I0 out of a diode at the convention's density
+* ten units of xmn1: 50 uA
+xmbps1 VBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=5 ad=2.18 as=2.18 pd=16.7 ps=16.7
+xmbps2 VBP vn VSS VSS sky130_fd_pr__nfet_01v8 w=12.5 l=2 nf=5 ad=2.18 as=2.18 pd=16.7 ps=16.7
+* VBP diode 25/2 at 50 uA: about 9 pF of users' gates settle in tens of ns
+xmbp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.7 ps=31.7
 * PD: VBP to VDD; wide, so 8 pF reaches VDD within a 200 ns PD pulse
 xmbppd VBP pdb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- VBC: replica of the tia's mirror device over a resistor
-*   I_BC = I0 = 5 uA (xmbcs, one unit of xmn1). xmbc1 is a pfet_01v8_lvt
-*   at the tia mirror's density (1.1/0.5 at 5 uA: 4.6 uA/um), so its Vsg
-*   follows the mirror's over corners; the 70 k res_high_po adds about
+*   I_BC = 4*I0 = 20 uA (xmbcs, four units of xmn1). xmbc1 is a pfet_01v8_lvt
+*   at the tia mirror's density (4.4/0.5 at 20 uA: 4.6 uA/um), so its Vsg
+*   follows the mirror's over corners; the 17.5 k res_high_po adds about
 *   0.35 V, so VDD - VBC = Vsg(mirror) + 0.35 V and the mirror devices
-*   under the low-Vt cascodes keep about 0.35 V of Vsd at every corner
+*   under the low-Vt cascodes keep about 0.35 V of Vsd at every corner.
+*   20 uA: the line slews its ~3 pF of cascode gates from VDD in ~0.1 us
 * standard-Vt sink: the VDD-VSS path is off in PD although xmbc1 is low-Vt (D12)
-xmbcs VBC vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmbc1 bcm bcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.68 ps=2.68
-xrbc  bcm VBC VSS sky130_fd_pr__res_high_po w=0.69 l=80
+xmbcs VBC vn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
+xmbc1 bcm bcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 nf=4 ad=0.638 as=0.957 pd=5.56 ps=8.34
+xrbc  bcm VBC VSS sky130_fd_pr__res_high_po w=0.69 l=20
 * PD: VBC to VDD
 xmbcpd VBC pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -110,8 +113,8 @@ xrb2 VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.4
 * PD: VREF to VSS (gr follows through xra and the diode)
 xmrpd VREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- VBP wake boost (one shot; 8 pF would otherwise slew at 10 uA for ~1 us)
-* detector: half the VBP diode, 5 uA when VBP is settled
+* ---- VBP wake boost (one shot; 8 pF would otherwise slew at 50 uA for ~0.2 us)
+* detector: a tenth of the VBP diode, 5 uA when VBP is settled
 xmdp dp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * its reference, 0.7 of the detector at VBP's final value (0.8 unit of xmn1, 3.5-4 uA),
 * switched off by ep once tripped; 0.7 leaves margin for mismatch, so it always trips
@@ -126,8 +129,8 @@ xmepn ep dp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 xmbpbs VBP ep bpb VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbpbc bpb pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- VBN wake boost (one shot; 6 pF at 10 uA would take ~0.5 us)
-* detector: half the VBN diode, 5 uA when VBN is settled
+* ---- VBN wake boost (one shot; 19 pF behind 6 k at 50 uA would take ~0.3 us)
+* detector: a tenth of the VBN diode, 5 uA when VBN is settled
 xmdn dn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * its reference, 0.7 of the detector (0.6 unit of xmp1, 3.5 uA), switched off by enb once tripped
 xmdnrs dn enb dnr VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -69,7 +69,13 @@ xmfs   f     VBP  VDD VDD  sky130_fd_pr__pfet_01v8     w=25  l=2 nf=5 ad=4.35 as
 xmf    f     g    IN  VSS  sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=247 ps=268
 * standard-Vt follower: FS a threshold below F, so the sink is off at rest
 xmfo   vdda  f    fs  VSS  sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
-xmfos  fs    vbnf VSS VSS  sky130_fd_pr__nfet_01v8     w=10  l=2 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* FS's pull-down, 10 units of VBN (100 uA when FS is up; at rest the
+* follower is off and FS sits at VSS, so it draws nothing): it releases
+* the sink's 0.8 pF gate in a few ns once F falls. At 20 uA the sink kept
+* pulling after the overload's edges and IN fell to 0.08 V, which put MB
+* into triode; its channel charge then kicked vbnf (failure notes,
+* "Overload, second pass")
+xmfos  fs    vbnf VSS VSS  sky130_fd_pr__nfet_01v8     w=50  l=2 nf=10 ad=7.25 as=8.7 pd=53 ps=63.5
 * sink: the 100-pe peak (about 6 mA) with FS near 0.8 V
 xmab   IN    fs   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=412 ps=432
 

@@ -92,7 +92,7 @@ RCG = {
     "xmfs":   ("pfet", 5.0, 2.0, 5, "f", "VBP", "VDD"),
     "xmf":    ("nfet_lvt", 10.0, 0.15, 24, "f", "g", "IN"),
     "xmfo":   ("nfet", 10.0, 0.15, 2, "vdda", "f", "fs"),
-    "xmfos":  ("nfet", 5.0, 2.0, 2, "fs", "vbnf", "VSS"),
+    "xmfos":  ("nfet", 5.0, 2.0, 10, "fs", "vbnf", "VSS"),
     "xmab":   ("nfet_lvt", 10.0, 0.15, 40, "IN", "fs", "VSS"),
     # power-down
     "xpd_in": ("nfet", 2.0, 0.15, 1, "IN", "PD", "VSS"),
@@ -119,7 +119,7 @@ RCG_ROWS = [
              ("xmbx", 5), ("DUM", 1, 10.0, 2.0)]),
     ("VSS", [("xpdi_n", 1), ("xpd_in", 1), ("xpd_x", 1), ("xpd_y", 1),
              ("xpd_f", 1), ("xpd_fs", 1), ("xpd_cl", 1), ("xmfo", 2),
-             ("xmfos", 2)]),
+             ("xmfos", 10)]),
     ("VSS", [("DUM", 2, 10.0, 0.15), ("xmab", 10), ("xmab", 10),
              ("xmab", 10), ("xmab", 10), ("DUM", 2, 10.0, 0.15),
              ("DUM", 1, 8.0, 0.5), ("xmcl", 2), ("xmr2", 8), ("xmcl", 2),

@@ -31,8 +31,8 @@ def main():
     d = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "crossings")
     print("# YANTOR crossing corners (make crossings)\n")
     print("Benches: rin (rcg), startup (bias), fire (tia, drv), one run a corner; offset"
-          " (disc), sigma of 5 seeded mismatch samples. Schematic netlists. The verdicts"
-          " are signoff's.\n")
+          " (disc), sigma of 5 seeded mismatch samples. rcg and tia drawn and extracted, as in"
+          " CI; bias, disc and drv schematics. The verdicts are signoff's.\n")
     for name, cmd, what in RUNS:
         print(f"## {name}: {what}\n")
         print(f"`{cmd} --out build/crossings/{name}`\n")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Post of the fire_noise bench: OUT's pulses in each photon's 50 ns window
-(photons every 100 ns from 100 ns, ten of them), from fire_noise_out.txt
+(photons every 50 ns from 101.3 ns, ten of them), from fire_noise_out.txt
 (time, OUT, VDDD) in $SIGNOFF_DIR (or the folder given as the first
 argument). Prints extra_pulses (pulses beyond one in a window, summed),
 missed (windows with none) and pulses (all); exits non-zero on a bad file."""

@@ -8,7 +8,8 @@ VOUT - VREP).
 Prints `name = number` lines. The rows: ready_us (EN's rise to READY's),
 bias_err_pct (supply current over the 25 ns before READY against the settled
 current), tcross_shift_ps (photon-to-OUT delay of P4, just after READY,
-against P1's, settled, both at the corner's own maximum-slope threshold),
+against P1's, settled, both at the corner's own maximum-slope threshold
+and each 40 ns after another photon: P3 and P2),
 false_edges (OUT rises after the power-down that P4 does not explain).
 Beside them: tcross_shift_fixed_ps (VOUT - VREP through -dv_fixed, the
 typical corner's dV: P4 against P1, the discriminator's input without its

@@ -403,3 +403,115 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     starved mirror. Fix: the sink is a copy of the rcg's I_B sink on VBN, so
     it follows the corner; 60 of 60 samples at ss -40 C and ff -40 C then
     ran (signoff sim, 30 samples each).
+
+## Wake-up, second pass
+
+69. **The sinks' gate line settled with 0.3 us after wake-up.** Probes of
+    the bias lines in the wake bench (schematic, ss -40 C) showed VBN
+    itself, not only the rcg's filtered copy, 59 mV low 0.6 us after PD
+    fell and 17 mV low at 1.0 us, decaying with 0.31 us; VBP, VBC and VREF
+    were within 1 mV by then. The line's source was a 5/2 diode at 10 uA:
+    its 1/gm of about 10 k in series with the filter's 6 k, into the
+    filter's 10.8 pF and the sinks' 9.6 pF of gate, is 0.3 us, so I_B and
+    the supply current were 1.7% low at READY (1.97% on the drawn core, CI
+    run of b424356). Note 50 had shortened only the filter's part. Fix: VBN
+    and VBP at 50 uA (25/2 diodes), VBC at 20 uA over 17.5 k; 95 uA more at
+    tt. wake_bias on the schematic: 0.06% at tt, 0.09% at ss -40 C, 0.42%
+    at ss 125 C (scratch wake decks with the fix of note 71).
+70. **Wide single fingers moved the bias lines.** The first try drew the
+    50 uA diodes and their sources as single 25 um fingers: VBP moved by
+    40 mV and VL's baseline by 134 mV at tt, because the kit's models are
+    binned by width and a 25 um device takes another bin than the 5 um
+    unit. Fix: five fingers of the unit's width (nf = 5), as every other
+    multiple of the convention's unit.
+71. **The wake row compared a photon after a photon with one after
+    none.** P4 sits 40 ns after P3 (the hit across READY, D9); the settled
+    reference P1 had no photon before it. P3's 18 ns recovery tail through
+    the 5 ns high-pass held VOUT 0.5 mV above VREP at P4, and the threshold
+    DAC was still recovering from the discriminator's kickback (0.18 mV):
+    0.7 mV less overdrive at P4, 26 ps later at VOUT and 84 ps later at the
+    preamplifier's output (tt, schematic, with the fix of note 69). Fix: a
+    photon P2 40 ns before P1, so that both crossings have the same
+    history; the row then reads what wake-up moves. With notes 69 and 71,
+    tcross_shift_ps on the schematic: 28.9 ps at tt, 19.8 at ss -40 C, 23.9
+    at ss 125 C.
+72. **The wake bench stepped at its 0.05 ns limit for 2.55 us.** d_cosim,
+    an XSPICE device, sets ngspice's trtol to 1 ("Reducing trtol to 1 for
+    xspice 'A' devices"), and with it the error control asked for steps
+    near the limit everywhere: 53,000 steps, 11-15 CPU-minutes a corner on
+    the drawn core. A 0.2 ns limit alone ran no faster (the error control
+    then rejected steps), and forcing fine steps with breakpoint sources
+    near the photons ran slower (ngspice cuts the step after each
+    breakpoint). Fix: `set xtrtol=7` (the default trtol) and a 0.1 ns
+    limit: 27,000 steps. On the drawn core, tt and ss 125 C, tcross_shift_ps
+    read 2.6 and 12.1 ps against 13.6 and 1.5 ps at the old settings,
+    bias_err_pct within 0.005%, and dv_own_mv within 0.3 mV; a 0.2 ns limit
+    with xtrtol moved dv_own by up to 0.64 mV and the shift by 35-48 ps.
+
+## Overload, second pass
+
+73. **The faster VBN line brought the overload back.** With the wake-up fix
+    (note 69) the overload row read 6.54% at ss 125 C on the drawn core
+    (limit 5; 3.92% before) and 1.73% at tt. Probes of the overload deck
+    (schematic, ss 125 C, 10 nH and 0 nH) showed why: the class-AB sink's
+    gate FS rose to 0.70 V on the rectangle's leading edge and was released
+    by only 20 uA (xmfos), so the 400/0.15 sink kept pulling after the
+    regulation loop had caught up, and IN fell to 0.09 V during the
+    rectangle and to 0.21 V after its end. There the 337 um sink MB left
+    saturation, and its channel charge pulled the filtered sinks' line 11.7
+    mV down; the line overshot by 0.3 mV on release and was still 0.23 mV
+    high 150 ns later, which the 5 ns high-pass turns into VOUT error as
+    I_B settles. The faster line (0.15 us against about 0.3 us) is nearer
+    the 150 ns of the reading, so more of that tail reached it. Tried on the
+    schematic at ss 125 C (3.45% with the new lines): filter resistor 1 k,
+    4.83%; 2.4 k into 27 pF, 2.60% (wake-up error 0.18% at ss -40 C);
+    3.5 k into 18 pF, 3.04%; the bleed sinks on the unfiltered VBN, 3.07%;
+    they and the follower's sink on VBN, 4.65%; the follower's sink at
+    50 uA, 2.72%. Fix at the cause: the follower's sink at 100 uA (10 units;
+    it draws nothing at rest, where the follower is off and FS sits at VSS):
+    IN's low point at ss 125 C rose to 0.19 V, and the row read 0.51% there
+    on the schematic and 0.83-1.66% on the drawn core over the five corners
+    (signoff sim, overload bench; worst ff -40 C).
+74. **An operating point failed after the fix.** On the schematic netlists
+    at ss -40 C the overload deck's operating point failed (gmin and source
+    stepping) for every width of the follower's sink tried except the old
+    one, and ngspice's transient fallback landed in the bias's zero-current
+    state, with IN at 2.35 V; the deck then ran for minutes on that state.
+    The start-up bench, which ramps the supply and releases PD, started at
+    all five corners with the same netlists: the fault is the operating
+    point's, whose bias has a zero-current state. An initial guess on the
+    bias core's gate alone mended the schematic and broke the drawn core
+    (the whole run's overload deck at ss -40 C ran 8 CPU-minutes on the
+    zero state). Guesses on IN and M1's gate as well converged everywhere,
+    but hid the planted fault of the swapped amplifier inputs: Newton then
+    found the positive-feedback loop's unstable balance, where the AC
+    analysis read Rin = 18 ohm, and the fault went uncaught in the whole
+    run. Guesses on the bias core's gate and VBN only, with 1000 Newton
+    iterations before the fallbacks (itl1; ngspice's default is 100),
+    converged the overload deck's operating point at all five corners on
+    both netlists (IN 0.339-0.354 V), but the fire deck's later passes at
+    ss -40 C and ff -40 C still failed and ran 14 CPU-minutes on the
+    transient fallback. Fix: those guesses and itl1, and 1 Tohm from every
+    node to ground (rshunt), in the channel harness and the wake and
+    fire_noise decks: the fire deck's three operating points at ss -40 C
+    then converged at once. The fire_noise deck's second operating point
+    (the threshold at its maximum-slope level, the discriminator and the
+    driver's latch near their trip points) still failed at ss -40 C from
+    pass 1's last state, and the fallback ran past the 10-minute time-out
+    in the whole run; a `reset` before pass 2 starts its Newton afresh, and
+    the fallback then found the running state in seconds (0 extra pulses
+    at ss -40 C, tt and ff -40 C). The startup bench sets no guess.
+
+## Crossing corners
+
+75. **Rin at fast silicon with high resistors, 125 C: 35.3 ohm** (limit 25;
+    `make crossings`, drawn core, ff with res and cap high, 1.98 V). The
+    locked ff corner pairs fast transistors with low resistors and
+    capacitors (16.5 ohm at 125 C); with high resistors the beta
+    multiplier's current, which goes as 1/R squared, falls, and so do I_B,
+    gm1 and the amplifier's gm, while high capacitors lower the loop's
+    unity gain through C_G and the input node. The other crossings hold
+    (fire, startup, offset; Rin 8.5-24.4 ohm). Not mended in this issue:
+    it stays open (pending row crossing-rin) until the bias's dependence on
+    the resistor corner is taken out, for example with a resistor-corner
+    compensated reference or an amplifier whose gm does not follow I0.
