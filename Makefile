@@ -7,6 +7,12 @@
 #               and jitter at the typical corner, labelled as an estimate
 #   make crossings each block's shortest bench at the crossings of the
 #               specification's ranges (outside CI): build/crossings/record.md
+#   make model  the real-number model and its photon bench in Icarus, with the
+#               model's own (typical-corner) parameters: build/model/
+#   make model-records  the model's records (outside CI): crossing time and
+#               walk against npe (1-1000) and jitter against the threshold, at
+#               the five corners, from the model with each corner's fitted
+#               parameters: build/model_records/record.md
 #   make check  the tests and `signoff run` on each configuration in signoff/
 #   make clean  removes what these targets build
 
@@ -20,7 +26,7 @@ RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl layout layout-plots pydeps test estimate crossings check clean
+.PHONY: all rtl layout layout-plots pydeps test estimate crossings model model-records check clean
 
 all: rtl layout
 
@@ -89,6 +95,32 @@ crossings: rtl layout
 	-signoff sim $(X_RC) offset --samples 5 -j 2 --out build/crossings/rescap_offset > build/crossings/rescap_offset.log 2>&1
 	$(PYTHON) tools/crossings_record.py build/crossings > build/crossings/record.md
 	@cat build/crossings/record.md
+
+# The real-number model (model/yantor_model.sv) with its photon bench, on its
+# own defaults (the generated include is empty here: the parameters are the
+# model's typical-corner values); one settled 1-pe photon.
+MODEL_SRC := model/yantor_model_tb.sv model/yantor_model.sv
+model: $(MODEL_SRC)
+	@mkdir -p build/model
+	@echo '// empty: the model runs on its own defaults (make model)' > build/model/yantor_model_params.svh
+	@echo '`define YANTOR_MODEL_PARAMS' >> build/model/yantor_model_params.svh
+	$(IVERILOG) -g2012 -Wall -I build/model -o build/model/yantor_model_tb.vvp $(MODEL_SRC)
+	vvp -n build/model/yantor_model_tb.vvp
+
+# The model's records, outside CI (the specification: records too long for
+# CI use the model). The model bench fits the model at each corner and the
+# jitter bench gives the noise at VOUT - VTH; tools/model_bench.py then runs
+# the fitted model over 1-1000 pe at the bench's threshold and takes its
+# slope at each threshold. signoff sim exits non-zero when a row is missed
+# (the jitter row at the hot corners), so its status does not stop the
+# target; the record names every run or figure that failed, and the target
+# fails with it.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model-records: rtl layout pydeps
+	@rm -rf build/model_records; mkdir -p build/model_records
+	-signoff sim signoff/yantor.toml model jitter --corner $(MODEL_CORNERS) -j 2 --out build/model_records/sim > build/model_records/sim.log 2>&1
+	$(PYTHON) tools/model_bench.py records build/model_records/sim $(MODEL_CORNERS) > build/model_records/record.md; \
+	  s=$$?; cat build/model_records/record.md; exit $$s
 
 # The README's test command: unit tests, then signoff run, whole, on each
 # configuration in signoff/ (not the included limits files). Only a last
