@@ -63,7 +63,9 @@
 //                    of the same equations at the present bias state and
 //                    baseline; 1e6 while the channel is off (no crossing)
 //   vout, vin        v_out (VOUT - VREP) and IN's deviation (V)
-//   t_photon, t_hit, t_out   the last photon, HIT's and OUT's last rises (s)
+//   t_photon, t_hit, t_out   the last photon, HIT's and OUT's first rises
+//                    after it (s; -1 before one)
+//   n_out            OUT's rises since the last photon
 //   edge_slope, edge_level   the steepest falling slope of v_out since the
 //                    last photon (V/s) and v_out there (V)
 //   vout_min         v_out's lowest since the last photon (V)
@@ -134,6 +136,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
   real tcross_shift_ps;
   real vout, vin;
   real t_photon, t_hit, t_out;
+  integer n_out;               // OUT's rises since the last photon
   real edge_slope, edge_level;
   real vout_min;               // v_out's lowest since the last photon (V)
 
@@ -259,6 +262,9 @@ module yantor_model (input wire pd, input wire mask, output wire out);
       edge_slope = 0.0;
       edge_level = vout;
       vout_min = vout;
+      n_out = 0;
+      t_out = -1.0;
+      t_hit = -1.0;
     end
   endtask
 
@@ -271,7 +277,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
     clear(0);
     t_now = 0.0;
     t_last = 0.0;
-    t_photon = -1.0; t_hit = -1.0; t_out = -1.0;
+    t_photon = -1.0; t_hit = -1.0; t_out = -1.0; n_out = 0;
     ipe_amp = 0.0; ipe_end = -1.0;
     edge_slope = 0.0; edge_level = 0.0; vout_min = 0.0;
     n_shadow = 0; t_sh = -1.0;
@@ -333,7 +339,10 @@ module yantor_model (input wire pd, input wire mask, output wire out);
       vin = s[4];
       // discriminator with hysteresis
       if (!on || fb < 0.05) hit = 1'b0;
-      else if (!hit && s[14] > V_X) begin hit = 1'b1; t_hit = t_now; end
+      else if (!hit && s[14] > V_X) begin
+        hit = 1'b1;
+        if (t_hit < t_photon) t_hit = t_now;
+      end
       else if (hit && s[14] < V_X - V_HYS) hit = 1'b0;
       // tcross_shift_ps: a new shadow run once the state has moved
       if (coarse && t_now - t_sh >= T_SH_MIN &&
@@ -346,7 +355,10 @@ module yantor_model (input wire pd, input wire mask, output wire out);
 
   // driver: HIT delayed by T_DD (longer at a low bias), release latch
   always @(hit) hit_d <= #((T_DD / ((fb > 0.05) ? fb : 1.0)) * 1e9) hit;
-  always @(posedge hit_d) if (q && !mask && pd !== 1'b1) t_out = $realtime * 1e-9;
+  always @(posedge out) begin
+    if (n_out == 0) t_out = $realtime * 1e-9;
+    n_out = n_out + 1;
+  end
   always @(*) begin
     if (mask === 1'b1 || pd === 1'b1) q = 1'b0;
     else if (!hit_d) q = 1'b1;

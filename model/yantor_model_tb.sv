@@ -10,10 +10,10 @@
 //   +npeK=X       photoelectrons of photon K, K = 0 .. N-1 (default 1)
 //   +trace=FILE   v_out of photon 0 every 1 ps over its first 10 ns (s, V)
 // Prints, a line a photon:
-//   photon K npe X tout_ns T thit_ns T edge_slope_v_ns S edge_level_mv L peak_mv P
-// (OUT's and HIT's rise after the photon, -1 where there is none; the
+//   photon K npe X tout_ns T thit_ns T edge_slope_v_ns S edge_level_mv L peak_mv P pulses M
+// (OUT's and HIT's first rise after the photon, -1 where there is none; the
 // steepest falling slope of v_out and its level, and v_out's lowest within
-// 300 ns, v_out = VOUT - VREP).
+// 300 ns, v_out = VOUT - VREP; OUT's rises within 300 ns).
 `timescale 1ns/1ps
 `include "yantor_model_params.svh"
 module yantor_model_tb;
@@ -48,11 +48,11 @@ module yantor_model_tb;
         $fclose(fd);
       end
       #(300.0 - ((k == 0 && tracing) ? 10.0 : 0.0));
-      tout = (u_model.t_out > u_model.t_photon) ? (u_model.t_out - u_model.t_photon) * 1e9 : -1.0;
-      thit = (u_model.t_hit > u_model.t_photon) ? (u_model.t_hit - u_model.t_photon) * 1e9 : -1.0;
-      $display("photon %0d npe %g tout_ns %.6f thit_ns %.6f edge_slope_v_ns %.6e edge_level_mv %.6f peak_mv %.6f",
+      tout = (u_model.t_out >= u_model.t_photon) ? (u_model.t_out - u_model.t_photon) * 1e9 : -1.0;
+      thit = (u_model.t_hit >= u_model.t_photon) ? (u_model.t_hit - u_model.t_photon) * 1e9 : -1.0;
+      $display("photon %0d npe %g tout_ns %.6f thit_ns %.6f edge_slope_v_ns %.6e edge_level_mv %.6f peak_mv %.6f pulses %0d",
                k, npe, tout, thit, u_model.edge_slope * 1e-9, u_model.edge_level * 1e3,
-               u_model.vout_min * 1e3);
+               u_model.vout_min * 1e3, u_model.n_out);
     end
     $finish;
   end

@@ -619,10 +619,14 @@ def record_corner(sim: str, corner: str) -> list:
     run = os.path.join(sim, "spec", "model", corner)
     figs = log_figures(os.path.join(run, "command.log"))
     lines = [f"### {corner}", ""]
-    vvp = os.path.join(run, "yantor_model_tb.vvp")
-    if "tcross_err_ps" not in figs or not os.path.isfile(vvp):
+    if "tcross_err_ps" not in figs or \
+            not os.path.isfile(os.path.join(run, "yantor_model_params.svh")):
         return lines + [f"FAILED: the model bench did not finish at {corner} "
                         f"(see {os.path.relpath(run, ROOT)}/command.log); no record.", ""]
+    try:
+        vvp = build_model(run)          # the model's sources, the corner's fit
+    except BenchError as exc:
+        return lines + [f"FAILED: {exc}", ""]
     dv = figs["dv_mv"] * 1e-3
     lines += [f"Model bench at {corner}: tcross_err_ps = {figs['tcross_err_ps']:.1f} "
               f"(model {figs['tcross_model_ns']:.3f} ns, transistors {figs['tcross_tr_ns']:.3f} ns "
@@ -634,19 +638,22 @@ def record_corner(sim: str, corner: str) -> list:
         rows = run_model(vvp, args)
     except BenchError as exc:
         return lines + [f"FAILED: the model's npe sweep: {exc}", ""]
-    lines += ["| npe | photon to OUT (ns) | walk against 1000 pe (ps) | peak of VOUT - VREP (mV) |",
-              "|---|---|---|---|"]
+    lines += ["| npe | photon to OUT (ns) | walk against 1000 pe (ps) | peak of VOUT - VREP (mV) "
+              "| OUT pulses |", "|---|---|---|---|---|"]
     t_ref = rows[-1]["tout_ns"] if rows and rows[-1]["tout_ns"] > 0 else None
     for n, r in zip(RECORD_NPE, rows):
         if r["tout_ns"] < 0:
-            lines.append(f"| {n} | FAILED: no OUT rise | - | {-r['peak_mv']:.2f} |")
+            lines.append(f"| {n} | FAILED: no OUT rise | - | {-r['peak_mv']:.2f} | 0 |")
             continue
         walk = f"{(r['tout_ns'] - t_ref) * 1e3:.0f}" if t_ref is not None else "-"
-        lines.append(f"| {n} | {r['tout_ns']:.3f} | {walk} | {-r['peak_mv']:.1f} |")
+        lines.append(f"| {n} | {r['tout_ns']:.3f} | {walk} | {-r['peak_mv']:.1f} "
+                     f"| {r['pulses']:.0f} |")
     lines.append("")
     # jitter against the threshold: the jitter bench's noise of VOUT - VTH
     # over the model's slope where VOUT passes each threshold
-    jfig = log_figures(os.path.join(sim, "spec", "jitter", corner, "run.log"))
+    jdir = os.path.join(sim, "spec", "jitter", corner)
+    jfig = log_figures(os.path.join(jdir, "run.log"))
+    jfig.update(log_figures(os.path.join(jdir, "post.log")))
     if "noise_uv" not in jfig:
         return lines + [f"FAILED: no noise_uv from the jitter bench at {corner}; "
                         "no jitter record.", ""]

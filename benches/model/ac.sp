@@ -7,7 +7,10 @@ YANTOR model, block run 1: input impedance and transimpedance (AC), detector att
 *                                          R_L with the output pole, the
 *                                          5 ns high-pass
 * (the channel is linear here, so both are properties of the front end
-* alone, whatever drives IN). The operating point gives VL's baseline
+* alone, whatever drives IN). VTH sits at VREP - 3.9 mV (the typical
+* corner's dV, as in the fire bench's fixed case), so that the
+* discriminator's input, a load on VOUT, is near its threshold as on a
+* 1-pe edge. The operating point gives VL's baseline
 * (K I_B R_L, the swing that the model clips at), VREP and IN.
 * The model bench (tools/model_bench.py) fits the model's Zin(s) and H(s) to
 * model_ac.txt and reads the printed levels.
