@@ -22,8 +22,12 @@ folder). Nothing is cached: every run simulates its blocks again.
   6. the model at the same dV: photon to OUT
 Prints `name = number` figures: tcross_err_ps (row model_tcross), rin_ohm
 (the model's |Zin| at 10 MHz, row model_rin) and every fitted parameter.
-Exits non-zero when a simulation fails or a figure cannot be made; figures
-made before the failure are printed first.
+Exits non-zero when a simulation or a fit fails. Where the channel itself
+does not do what a figure measures (no 1-pe pulse, no OUT edge: a planted
+fault of the front end can do this), the simulations have run: the bench
+says why on stderr, prints no tcross_err_ps (its row then fails as not
+measured) and exits 0, so that the figures it made, R_in among them, are
+judged.
 
 The fits (numpy only):
   Zin   Y_in(s) = G_HF + s C_IN + 1 / (R_LF + s L_LOOP (1 + s TAU_L2)(1 + s TAU_L3)),
@@ -78,7 +82,14 @@ T_PHOTON = 20e-9
 
 
 class BenchError(Exception):
-    """A block run or a fit that cannot give its figures."""
+    """A block run or a fit that cannot give its figures (exit status 1)."""
+
+
+class NoFigure(Exception):
+    """The channel does not do what a figure measures (no 1-pe pulse, no
+    OUT edge): the simulations ran, so the bench stops there, names the
+    cause on stderr and prints no such figure; its row then fails as not
+    measured. A planted fault of the front end can do this."""
 
 
 # --------------------------------------------------------------------------
@@ -557,7 +568,8 @@ def bench(rundir: str, header: str, netlist: str, corner: str, vdd: float) -> No
     row = run_model(vvp, ["+dv=1.0"])[0]
     dv = -row["edge_level_mv"] * 1e-3
     if not 0.5e-3 < dv < 40e-3:
-        raise BenchError(f"the model's maximum-slope level is {dv * 1e3:g} mV below VREP")
+        raise NoFigure(f"the model's 1-pe pulse has its maximum slope {dv * 1e3:g} mV "
+                       "below VREP: no pulse to set a threshold on")
     par["dv"] = dv
     slope1 = -row["edge_slope_v_ns"] * 1e9
     peak1 = -row["peak_mv"] * 1e-3
@@ -581,7 +593,10 @@ def bench(rundir: str, header: str, netlist: str, corner: str, vdd: float) -> No
     # 5. the transistor channel at dV
     run_spice("tcross", rundir, header, netlist, {"dv": dv}, ["model_tcross.txt"])
     dt = ym.read_wrdata(os.path.join(rundir, "model_tcross.txt"))
-    t_tr = out_delay(dt[:, 0], dt[:, 3], vdd, T_PHOTON)
+    try:
+        t_tr = out_delay(dt[:, 0], dt[:, 3], vdd, T_PHOTON)
+    except ym.MeasError as exc:
+        raise NoFigure(f"the transistor channel's 1-pe photon gave no OUT edge: {exc}") from None
     emit("tcross_tr_ns", t_tr * 1e9)
 
     # 6. the model at dV
@@ -589,7 +604,7 @@ def bench(rundir: str, header: str, netlist: str, corner: str, vdd: float) -> No
     vvp = build_model(rundir)
     row = run_model(vvp, [f"+dv={dv:.9g}"])[0]
     if row["tout_ns"] < 0:
-        raise BenchError("the model's 1-pe photon gave no OUT rise at dV")
+        raise NoFigure("the model's 1-pe photon gave no OUT rise at dV")
     emit("tcross_model_ns", row["tout_ns"])
     emit("tcross_err_ps", abs(row["tout_ns"] * 1e-9 - t_tr) * 1e12)
 
@@ -715,6 +730,9 @@ def main() -> int:
         vdd = spice_number(os.environ.get("SIGNOFF_VDD", ""))
         bench(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
               os.environ.get("SIGNOFF_CORNER", "?"), vdd)
+    except NoFigure as exc:
+        print(f"model bench: no tcross_err_ps: {exc}", file=sys.stderr)
+        return 0
     except (BenchError, ym.MeasError, np.linalg.LinAlgError, OSError) as exc:
         print(f"model bench: error: {exc}", file=sys.stderr)
         return 1
