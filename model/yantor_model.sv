@@ -20,9 +20,10 @@
 //              frequency and the rise above the loop's unity gain, and whose
 //              TAU_L2, TAU_L3 are the loop's further poles (the peak of
 //              |Zin| near 130 MHz). M1 carries i_m = G_HF v_in + i_loop.
-//   tia        v_L = -K_R (1 + s TAU_Z) / (1 + s TAU_P) / (1 + s TAU_O)^3 i_m:
-//              the mirror K and R_L (K_R), the output pole and the mirror's
-//              poles (TAU_O, three alike), the return of R_C through VREP's
+//   tia        v_L = -K_R (1 + s TAU_Z) / (1 + s TAU_P) / (1 + s TAU_O)^3
+//              / (1 + s TAU_O4) i_m: the mirror K and R_L (K_R), the output
+//              pole and the mirror's poles (TAU_O, three alike, and TAU_O4;
+//              together they stand for the stage's delay), the return of R_C through VREP's
 //              buffer (TAU_Z, TAU_P); M1's current cannot go below zero, so
 //              i_m is clipped at I_B = VL0 / K_R (VL0: VL's baseline K I_B R_L)
 //   coupling   v_out = s TAU_HP / (1 + s TAU_HP) v_L (C_C, R_C to VREP);
@@ -95,6 +96,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
   parameter real TAU_Z    = 1.098e-08;
   parameter real TAU_P    = 1.431e-08;
   parameter real TAU_O    = 1.841e-10;
+  parameter real TAU_O4   = 1e-15;
   parameter real TAU_HP   = 8.487e-09;
   parameter real VL0      = 0.7553;
   // ---- threshold, discriminator, driver ----
@@ -127,7 +129,8 @@ module yantor_model (input wire pd, input wire mask, output wire out);
 
   // ---- state: two copies, 0 live, 1 the shadow run for tcross_shift_ps ----
   // index: 0 w (I_N's slow part), 1 v_A, 2 v_B, 3 i_L, 4 v_in, 5 j1, 6 j2,
-  // 7 i_loop, 8 x1, 9 x2, 10 x3, 11 y_ll, 12 v_out, 13 v_L (last), 14 y_pre
+  // 7 i_loop, 8 x1, 9 x2, 10 x3, 11 y_ll, 12 v_out, 13 v_L (last), 14 y_pre,
+  // 15 x4
   localparam integer NS = 16;
   real s [0:2*NS-1];
 
@@ -190,8 +193,10 @@ module yantor_model (input wire pd, input wire mask, output wire out);
       s[o+8]  = s[o+8]  + h * (imc - s[o+8])  / TAU_O;
       s[o+9]  = s[o+9]  + h * (s[o+8] - s[o+9])  / TAU_O;
       s[o+10] = s[o+10] + h * (s[o+9] - s[o+10]) / TAU_O;
-      s[o+11] = s[o+11] + h * (s[o+10] - s[o+11]) / TAU_P;
-      vl = -K_R * (s[o+11] + (TAU_Z / TAU_P) * (s[o+10] - s[o+11]));
+      // the fourth pole: exact for any TAU_O4 against the step
+      s[o+15] = s[o+15] + (s[o+10] - s[o+15]) * (1.0 - $exp(-h / TAU_O4));
+      s[o+11] = s[o+11] + h * (s[o+15] - s[o+11]) / TAU_P;
+      vl = -K_R * (s[o+11] + (TAU_Z / TAU_P) * (s[o+15] - s[o+11]));
       // high-pass C_C, R_C to VREP
       s[o+12] = s[o+12] + (vl - s[o+13]) - h * s[o+12] / TAU_HP;
       s[o+13] = vl;
@@ -324,6 +329,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
         s[12] = s[12] * $exp(-ha / TAU_HP);
         for (k = 0; k < 12; k = k + 1) s[k] = 0.0;
         s[13] = 0.0;
+        s[15] = 0.0;
         s[14] = -dv - s[12];
       end else begin
         vo_prev = s[12];

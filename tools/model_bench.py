@@ -36,8 +36,8 @@ The fits (numpy only):
         to VOUT (3 MHz-1.5 GHz, the band of a 1-pe edge), so that the fit is
         held where the pulse lives
   tia   H(s) = -K_R s TAU_HP / (1 + s TAU_HP) (1 + s TAU_Z) / (1 + s TAU_P)
-        / (1 + s TAU_O)^3 from M1's current i_m = i_in - s C_IN v_in to VOUT,
-        the same two errors
+        / (1 + s TAU_O)^3 / (1 + s TAU_O4) from M1's current
+        i_m = i_in - s C_IN v_in to VOUT, the same two errors
   disc  TAU_PRE y' = (VTH - INP) - y; OUT rises T_DD after y passes V_X;
         fitted to the five ramps' delays, the 1-pe-like one weighted 3
   bias  error 100% until T_START, then 100 exp(-(t - T_START) / TAU_BIAS):
@@ -153,6 +153,7 @@ def detector_values() -> dict:
 def levmar(resid, p0, iters: int = 300):
     """Levenberg-Marquardt on the logarithms of positive parameters.
     resid(p) returns a real residual vector; returns (p, rms residual)."""
+    np.seterr(over="ignore", invalid="ignore", divide="ignore")   # trial steps may overflow
     p = np.log(np.asarray(p0, dtype=float))
     if not np.all(np.isfinite(p)):
         raise BenchError(f"fit: start values must be positive, not {p0}")
@@ -199,9 +200,10 @@ def y_in(pz, s):
 
 
 def h_tia(ph, s):
-    """M1's current to VOUT: [K_R, TAU_HP, TAU_Z, TAU_P, TAU_O]."""
-    kr, thp, tz, tp, to = ph
-    return -kr * s * thp / (1 + s * thp) * (1 + s * tz) / (1 + s * tp) / (1 + s * to) ** 3
+    """M1's current to VOUT: [K_R, TAU_HP, TAU_Z, TAU_P, TAU_O, TAU_O4]."""
+    kr, thp, tz, tp, to, t4 = ph
+    return (-kr * s * thp / (1 + s * thp) * (1 + s * tz) / (1 + s * tp)
+            / (1 + s * to) ** 3 / (1 + s * t4))
 
 
 def to_vout(det, z, h, s):
@@ -249,7 +251,6 @@ def fit_ac(f, z, h, det):
     split = 1.0 - s * pz[1] * zm
     ht = h / (1.0 - s * pz[1] * z)
     k0 = float(np.max(np.abs(ht[bt])))
-    ph0 = [k0 * 1.3, 7e-9, 5e-9, 1.2e-8, 2e-10]
 
     def rh(p, with_t=True):
         hm = h_tia(p, s) * split
@@ -258,8 +259,17 @@ def fit_ac(f, z, h, det):
             e.append(((to_vout(det, zm, hm, s) - t_meas) / np.abs(t_meas))[bt])
         return _cplx(np.concatenate(e))
 
-    ph, _ = levmar(lambda p: rh(p, False), ph0)
-    ph, _ = levmar(rh, ph)
+    # the three alike poles first, then a fourth of its own from a few starts
+    ph, _ = levmar(lambda p: rh(list(p) + [1e-15], False), [k0 * 1.3, 7e-9, 5e-9, 1.2e-8, 2e-10])
+    best = None
+    for t4 in (1e-11, 3e-11, 1e-10, 3e-10):
+        for scale in (0.5, 0.8, 1.0):
+            p0 = list(ph)
+            p0[4] *= scale
+            p, rms = levmar(rh, p0 + [t4])
+            if best is None or rms < best[1]:
+                best = (p, rms)
+    ph = best[0]
     hm = h_tia(ph, s) * split
     tia_err = float(np.sqrt(np.mean(np.abs((hm - h) / h)[bz] ** 2)))
     return pz, ph, zin_err, tia_err
@@ -458,7 +468,7 @@ SV_NAMES = [  # (parameter, key of the fit's dict)
     ("G_HF", "g_hf"), ("C_IN", "c_in"), ("R_LF", "r_lf"), ("L_LOOP", "l_loop"),
     ("TAU_L2", "tau_l2"), ("TAU_L3", "tau_l3"),
     ("K_R", "k_r"), ("TAU_HP", "tau_hp"), ("TAU_Z", "tau_z"), ("TAU_P", "tau_p"),
-    ("TAU_O", "tau_o"), ("VL0", "vl0"),
+    ("TAU_O", "tau_o"), ("TAU_O4", "tau_o4"), ("VL0", "vl0"),
     ("DV", "dv"), ("TAU_PRE", "tau_pre"), ("V_X", "v_x"), ("T_DD", "t_dd"),
     ("T_START", "t_start"), ("TAU_BIAS", "tau_bias"),
 ]
@@ -535,7 +545,7 @@ def bench(rundir: str, header: str, netlist: str, corner: str, vdd: float) -> No
     emit("rin_tr_ohm", float(abs(np.interp(10e6, f, z.real) + 1j * np.interp(10e6, f, z.imag))))
     for key, val in zip(("g_hf", "c_in", "r_lf", "l_loop", "tau_l2", "tau_l3"), pz):
         par[key] = float(val)
-    for key, val in zip(("k_r", "tau_hp", "tau_z", "tau_p", "tau_o"), ph):
+    for key, val in zip(("k_r", "tau_hp", "tau_z", "tau_p", "tau_o", "tau_o4"), ph):
         par[key] = float(val)
     emit("g_hf_ms", par["g_hf"] * 1e3)
     emit("c_in_pf", par["c_in"] * 1e12)
@@ -550,6 +560,7 @@ def bench(rundir: str, header: str, netlist: str, corner: str, vdd: float) -> No
     emit("tau_z_ns", par["tau_z"] * 1e9)
     emit("tau_p_ns", par["tau_p"] * 1e9)
     emit("tau_o_ns", par["tau_o"] * 1e9)
+    emit("tau_o4_ns", par["tau_o4"] * 1e9)
     emit("tia_fit_err_pct", 100 * tia_err)
     emit("vl0_mv", par["vl0"] * 1e3)
     emit("vrep_mv", vrep * 1e3)
