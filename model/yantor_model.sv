@@ -46,7 +46,8 @@
 //
 // Units: SI (s, V, A, F, H, ohm) in the equations; the module runs at
 // `timescale 1ns/1ps. Parameters carry the typical corner's values (the
-// model bench's fit at tt, drawn rcg and tia); the model bench
+// model bench's fit at tt, drawn rcg and tia, commit 0b21a93's netlists);
+// the model bench
 // (tools/model_bench.py) writes each corner's fit into a generated include
 // that defines YANTOR_MODEL_PARAMS as a parameter list:
 //   `include "yantor_model_params.svh"
@@ -92,17 +93,17 @@ module yantor_model (input wire pd, input wire mask, output wire out);
   parameter real TAU_L2   = 4.656e-10;
   parameter real TAU_L3   = 4.656e-10;
   // ---- transimpedance and coupling ----
-  parameter real K_R      = 884.1;
-  parameter real TAU_Z    = 1.098e-08;
-  parameter real TAU_P    = 1.431e-08;
-  parameter real TAU_O    = 1.841e-10;
-  parameter real TAU_O4   = 1e-15;
-  parameter real TAU_HP   = 8.487e-09;
+  parameter real K_R      = 1379;
+  parameter real TAU_Z    = 6.253e-09;
+  parameter real TAU_P    = 1.251e-08;
+  parameter real TAU_O    = 8.231e-11;
+  parameter real TAU_O4   = 3.498e-10;
+  parameter real TAU_HP   = 5.418e-09;
   parameter real VL0      = 0.7553;
   // ---- threshold, discriminator, driver ----
-  parameter real DV       = 0.004206;
-  parameter real TAU_PRE  = 5.209e-10;
-  parameter real V_X      = 0.0006907;
+  parameter real DV       = 0.004066;
+  parameter real TAU_PRE  = 5.289e-10;
+  parameter real V_X      = 0.000677;
   parameter real V_HYS    = 1.0e-3;
   parameter real T_DD     = 1.002e-09;
   // ---- bias ----
