@@ -23,8 +23,9 @@
 //   tia        v_L = -K_R (1 + s TAU_Z) / (1 + s TAU_P) / (1 + s TAU_O)^3
 //              / (1 + s TAU_O4) i_m: the mirror K and R_L (K_R), the output
 //              pole and the mirror's poles (TAU_O, three alike, and TAU_O4;
-//              together they stand for the stage's delay), the return of R_C through VREP's
-//              buffer (TAU_Z, TAU_P); M1's current cannot go below zero, so
+//              together they also stand for the stage's delay above 1 GHz),
+//              the return of R_C through VREP's buffer (TAU_Z, TAU_P);
+//              M1's current cannot go below zero, so
 //              i_m is clipped at I_B = VL0 / K_R (VL0: VL's baseline K I_B R_L)
 //   coupling   v_out = s TAU_HP / (1 + s TAU_HP) v_L (C_C, R_C to VREP);
 //              v_out is VOUT - VREP
@@ -47,9 +48,8 @@
 // Units: SI (s, V, A, F, H, ohm) in the equations; the module runs at
 // `timescale 1ns/1ps. Parameters carry the typical corner's values (the
 // model bench's fit at tt, drawn rcg and tia, commit 0b21a93's netlists);
-// the model bench
-// (tools/model_bench.py) writes each corner's fit into a generated include
-// that defines YANTOR_MODEL_PARAMS as a parameter list:
+// the model bench (tools/model_bench.py) writes each corner's fit into a
+// generated include that defines YANTOR_MODEL_PARAMS as a parameter list:
 //   `include "yantor_model_params.svh"
 //   yantor_model `YANTOR_MODEL_PARAMS u_model (.pd(pd), .mask(mask), .out(out));
 //
@@ -59,11 +59,17 @@
 // e^-8) and only the bias and VL's baseline through the high-pass move.
 //
 // Outputs beside out (read hierarchically):
-//   bias_err_pct     the bias lines' distance from settled (%)
+//   bias_err_pct     the bias's distance from settled (%): the bias block's
+//                    supply current against settled, as the model bench
+//                    fits it (the channel's own slower settling is not in it)
 //   tcross_shift_ps  how much later a 1-pe photon fired now would make OUT
 //                    rise than in the settled channel (ps), from a shadow run
-//                    of the same equations at the present bias state and
-//                    baseline; 1e6 while the channel is off (no crossing)
+//                    of the same equations (5 ps step) at the present bias
+//                    state and baseline; 1e6 while the channel is off or a
+//                    photon would not cross. Renewed on the coarse steps,
+//                    at most every 5 ns, once the bias has moved by a tenth
+//                    of its error or v_out by 50 uV; it keeps its value
+//                    through the 150 ns after a photon.
 //   vout, vin        v_out (VOUT - VREP) and IN's deviation (V)
 //   t_photon, t_hit, t_out   the last photon, HIT's and OUT's first rises
 //                    after it (s; -1 before one)
@@ -76,49 +82,49 @@
 module yantor_model (input wire pd, input wire mask, output wire out);
 
   // ---- detector (benches/lib/sipm.sp) and interconnect ----
-  parameter real N_CELL   = 667;
-  parameter real CD       = 50e-15;
-  parameter real CQ       = 10e-15;
-  parameter real RQ       = 300e3;
-  parameter real CG       = 16.65e-12;
+  parameter real N_CELL   = 667;        // microcells
+  parameter real CD       = 50e-15;     // a cell's diode
+  parameter real CQ       = 10e-15;     // across the quench resistor
+  parameter real RQ       = 300e3;      // quench resistor
+  parameter real CG       = 16.65e-12;  // grid
   parameter real QPE      = 160e-15;    // charge of one photoelectron
   parameter real TPULSE   = 50e-12;     // the avalanche's current pulse
-  parameter real L_SER    = 10e-9;
-  parameter real C_PAD    = 1e-12;
+  parameter real L_SER    = 10e-9;      // bond and trace
+  parameter real C_PAD    = 1e-12;      // pad at IN
   // ---- front end: input admittance ----
-  parameter real G_HF     = 0.01283;
-  parameter real C_IN     = 2.134e-12;
-  parameter real R_LF     = 0.6264;
-  parameter real L_LOOP   = 2.252e-07;
-  parameter real TAU_L2   = 4.656e-10;
+  parameter real G_HF     = 0.01283;    // M1's gm + gmb
+  parameter real C_IN     = 2.134e-12;  // the input node
+  parameter real R_LF     = 0.6264;     // 1/(gm1 A) at low frequency
+  parameter real L_LOOP   = 2.252e-07;  // its rise: 1/(gm1 w_u)
+  parameter real TAU_L2   = 4.656e-10;  // the loop's further poles
   parameter real TAU_L3   = 4.656e-10;
   // ---- transimpedance and coupling ----
-  parameter real K_R      = 1379;
-  parameter real TAU_Z    = 6.253e-09;
+  parameter real K_R      = 1379;       // mirror K times R_L
+  parameter real TAU_Z    = 6.253e-09;  // R_C's return through VREP
   parameter real TAU_P    = 1.251e-08;
-  parameter real TAU_O    = 8.231e-11;
+  parameter real TAU_O    = 8.231e-11;  // output pole, mirror poles
   parameter real TAU_O4   = 3.498e-10;
-  parameter real TAU_HP   = 5.418e-09;
-  parameter real VL0      = 0.7553;
+  parameter real TAU_HP   = 5.418e-09;  // C_C with R_C
+  parameter real VL0      = 0.7553;     // VL's baseline, K I_B R_L
   // ---- threshold, discriminator, driver ----
-  parameter real DV       = 0.004066;
-  parameter real TAU_PRE  = 5.289e-10;
-  parameter real V_X      = 0.000677;
-  parameter real V_HYS    = 1.0e-3;
-  parameter real T_DD     = 1.002e-09;
+  parameter real DV       = 0.004066;   // threshold depth below VREP
+  parameter real TAU_PRE  = 5.289e-10;  // preamplifier's pole
+  parameter real V_X      = 0.000677;   // its deciding level
+  parameter real V_HYS    = 1.0e-3;     // hysteresis (disc block)
+  parameter real T_DD     = 1.002e-09;  // gain stages and driver
   // ---- bias ----
-  parameter real T_START  = 1.081e-07;
-  parameter real TAU_BIAS = 1.612e-08;
-  parameter real N_GM     = 0.75;      // gm against current, moderate inversion
+  parameter real T_START  = 1.081e-07;  // start delay after pd falls
+  parameter real TAU_BIAS = 1.612e-08;  // settling
+  parameter real N_GM     = 0.75;       // gm against current, moderate inversion
   // ---- integration ----
-  parameter real H_FINE   = 1e-12;
-  parameter real H_MID    = 10e-12;
-  parameter real H_COARSE = 1e-9;
-  parameter real T_SH_MIN = 5e-9;      // least time between shadow runs
+  parameter real H_FINE   = 1e-12;      // photon's first 10 ns
+  parameter real H_MID    = 10e-12;     // to 150 ns after it
+  parameter real H_COARSE = 1e-9;       // elsewhere
+  parameter real T_SH_MIN = 5e-9;       // least time between shadow runs
   parameter real T_FINE1  = 10e-9;
   parameter real T_QUIET  = 150e-9;
-  parameter real T_SHADOW = 6e-9;      // the shadow run's length
-  parameter real H_SHADOW = 5e-12;     // and its step
+  parameter real T_SHADOW = 6e-9;       // the shadow run's length
+  parameter real H_SHADOW = 5e-12;      // and its step
 
   // detector's Norton form
   localparam real TAU_Q = RQ * CQ;

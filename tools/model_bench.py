@@ -43,6 +43,14 @@ The fits (numpy only):
   bias  error 100% until T_START, then 100 exp(-(t - T_START) / TAU_BIAS):
         from the times at which the bias block's supply current last leaves
         10% and 0.1% of settled (after the wake boosts' overshoot)
+
+Records, outside CI (make model-records):
+    python3 tools/model_bench.py records SIM_DIR tt,ss_cold,...
+reads a `signoff sim ... model jitter --out SIM_DIR` run and prints, from
+the model with each corner's fitted parameters, the photon-to-OUT time and
+walk over 1-1000 pe and the jitter at VOUT against the threshold (the
+jitter bench's noise over the model's slope). A corner whose run or figure
+is missing is written as FAILED, and the status is then 1.
 """
 from __future__ import annotations
 
