@@ -21,7 +21,8 @@
 //              TAU_L2, TAU_L3 are the loop's further poles (the peak of
 //              |Zin| near 130 MHz). M1 carries i_m = G_HF v_in + i_loop.
 //   tia        v_L = -K_R (1 + s TAU_Z) / (1 + s TAU_P) / (1 + s TAU_O)^3
-//              / (1 + s TAU_O4) i_m: the mirror K and R_L (K_R), the output
+//              / (1 + s TAU_O4) i_m: the mirror K and R_L (K_R, as fitted to
+//              the band above the high-pass, with the lead-lag), the output
 //              pole and the mirror's poles (TAU_O, three alike, and TAU_O4;
 //              together they also stand for the stage's delay above 1 GHz),
 //              the return of R_C through VREP's buffer (TAU_Z, TAU_P);
@@ -99,7 +100,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
   parameter real TAU_L2   = 4.656e-10;  // the loop's further poles
   parameter real TAU_L3   = 4.656e-10;
   // ---- transimpedance and coupling ----
-  parameter real K_R      = 1379;       // mirror K times R_L
+  parameter real K_R      = 1379;       // K R_L, as fitted
   parameter real TAU_Z    = 6.253e-09;  // R_C's return through VREP
   parameter real TAU_P    = 1.251e-08;
   parameter real TAU_O    = 8.231e-11;  // output pole, mirror poles
