@@ -1,10 +1,10 @@
 """Tests of tools/model_bench.py (the model bench's fits and block-run
 plumbing).
 
-Inputs: tests/cases/model/*.txt, made by tests/cases/model/make_model_cases.py,
-and tests/cases/model/wake_tb.sv (the model's wake-up and release latch); the model
-tests run Icarus (iverilog, vvp) as make rtl does
-(exact synthetic block runs with known parameters).
+Inputs: tests/cases/model/*.txt, made by tests/cases/model/make_model_cases.py
+(exact synthetic block runs with known parameters), and
+tests/cases/model/wake_tb.sv (the model's wake-up and release latch). The
+model's own tests run Icarus (iverilog, vvp), as make rtl does.
 Run: python3 -m pytest -q tests   (or: make test)
 """
 
