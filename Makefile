@@ -1,5 +1,10 @@
 # YANTOR build.  Run from the project's root.
 #   make rtl    Icarus image of the sequencer's d_cosim shell (build/seq_cosim.vvp)
+#   make seq-flow  the sequencer through the kit's stock OpenROAD flow
+#               (flow/seq/): routed layout in build/flow/seq/, and its netlist
+#               as SPICE (build/flow/seq/yantor_seq.sp) for the pd bench
+#   make seq-rtl   the sequencer's Icarus benches by hand (tb/seq/; signoff
+#               runs them as the bench seq_rtl)
 #   make layout the drawn core, build/layout/rcg.gds and tia.gds (layout/core.py)
 #   make layout-plots  doc/plots/core_rcg.png and core_tia.png from those GDS
 #   make test   unit tests of the measurement code (tools/)
@@ -20,9 +25,9 @@ RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl layout layout-plots pydeps test estimate crossings check clean
+.PHONY: all rtl seq-flow seq-rtl layout layout-plots pydeps test estimate crossings check clean
 
-all: rtl layout
+all: rtl seq-flow layout
 
 rtl: $(COSIM_VVP)
 
@@ -31,6 +36,22 @@ rtl: $(COSIM_VVP)
 $(COSIM_VVP): $(COSIM_SRC) $(RTL_SRC)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s seq_cosim -o $@ $(COSIM_SRC) $(RTL_SRC)
+
+# The sequencer through the kit's stock OpenROAD flow ($$FLOW_HOME, sky130hd)
+# into build/flow/seq/, then its routed netlist with the kit's cell netlists
+# as an ngspice include (the pd bench's logic). About 1.5 CPU-minutes.
+FLOW_CORES ?= 2
+SEQ_FLOW_SRC := $(RTL_SRC) $(filter-out flow/seq/report.tcl,$(wildcard flow/seq/*))
+SEQ_FLOW_SP  := build/flow/seq/yantor_seq.sp
+
+seq-flow: $(SEQ_FLOW_SP)
+
+$(SEQ_FLOW_SP): $(SEQ_FLOW_SRC)
+	NUM_CORES=$(FLOW_CORES) sh flow/seq/flow.sh build
+
+# The self-checking bench and the reset test (needs model/yantor_model.sv)
+seq-rtl:
+	sh tb/seq/run.sh
 
 # The drawn core: one klayout.db script draws both cells.
 LAYOUT_GDS := build/layout/rcg.gds build/layout/tia.gds

@@ -147,8 +147,10 @@ module yantor_seq #(
 endmodule
 
 // Latch-based clock gate: the enable is latched while CLK is low, so GCLK
-// has no glitch whatever EN does during the high phase.  The flow maps it to
-// the kit's integrated clock-gate cell.
+// has no glitch whatever EN does during the high phase.  The flow puts the
+// kit's integrated clock-gate cell in its place (flow/seq/, which defines
+// YANTOR_SEQ_CG_CELL and its own yantor_seq_cg).
+`ifndef YANTOR_SEQ_CG_CELL
 module yantor_seq_cg (
     input  logic clk,
     input  logic en,
@@ -160,3 +162,4 @@ module yantor_seq_cg (
     end
     assign gclk = clk & en_l;
 endmodule
+`endif
