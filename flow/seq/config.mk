@@ -35,3 +35,9 @@ export PLACE_DENSITY = 0.5
 export CTS_ARGS = -clk_nets gclk -sink_clustering_enable -repair_clock_nets \
                   -buf_list "sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4" \
                   -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+
+# dlygate4sd3_1, the hold repair's first choice, leaks 0.64 uA a cell at
+# ss 125 C, 1.62 V in the kit's ngspice models (its Liberty: 3.6 nA at
+# ss 100 C): eight of them put the pd bench at 6.1 uA there.  Hold is
+# repaired with the other buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
