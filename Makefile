@@ -115,7 +115,7 @@ crossings: rtl layout
 # configuration in signoff/ (not the included limits files). Only a last
 # line of SIGNOFF PASS is signed off.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: rtl pydeps
+check: rtl seq-flow pydeps
 	$(PYTHON) -m pytest -q tests
 	@echo "---- signoff/pending (figures not met, parts not built) ----"
 	@cat signoff/pending

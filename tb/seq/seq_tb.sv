@@ -154,6 +154,8 @@ module seq_tb;
                 en_held &= e2;
             end
             if (!r_prev && ready) begin
+                $display("READY at %0.1f ns: model's bias %0.4f%% from settled, 1-pe crossing %0.2f ps late",
+                         $realtime, u_model.bias_err_pct, u_model.tcross_shift_ps);
                 check(!p_prev && !pd && since_fall == N_WAKE,
                       $sformatf("READY rose %0d cycles after PD fell, not N_WAKE (%0d)", since_fall, N_WAKE));
                 check(u_model.bias_err_pct <= BIAS_MAX_PCT,
