@@ -34,18 +34,22 @@ cready READY 0 0.1p
 .control
 set num_threads=1
 * only the vectors read below
-save i(vdd) i(vddd) v(PD)
+save i(vdd) i(vddd) v(PD) v(xseq.gclk)
 * 0.6 us: the operating point is already the power-down (RST_N low holds
 * the sequencer in reset, PD high) and RST_N's release at 40 ns keeps it
 * there; 0.35-0.6 us (10 clock cycles) is averaged, after the minimum sleep.
+* 0.5 ns print step: 1 ns moved idd_ua by 1-2% (ss -40 C, ff 125 C).
 tran 0.5n 0.6u
 meas tran ia avg i(vdd) from=0.35u to=0.6u
 meas tran id avg i(vddd) from=0.35u to=0.6u
 meas tran pdmin min v(PD) from=0.1u to=0.6u
+* the gated clock over the window: near 0 V once the gate has closed
+meas tran gclkmax max v(xseq.gclk) from=0.35u to=0.6u
 let idd_a_ua = -ia*1e6
 let idd_d_ua = -id*1e6
 let idd_ua = idd_a_ua + idd_d_ua
 let pd_low_v = pdmin
-print idd_a_ua idd_d_ua idd_ua pd_low_v
+let gclk_max_mv = gclkmax*1e3
+print idd_a_ua idd_d_ua idd_ua pd_low_v gclk_max_mv
 .endc
 .end
