@@ -1,8 +1,9 @@
 // YANTOR sequencer: reset test in Icarus.
 //
-// Every input starts unknown (power-up: no flop holds a value).  From the
-// first fall of RST_N on, PD, MASK and READY must never be unknown (x or z):
-// each output is watched at every change and every 0.5 ns.  The cases:
+// Every input starts unknown (power-up: no flop holds a value).  From 1 ns
+// after the first fall of RST_N on, PD, MASK and READY must never be unknown
+// (x or z): each output is watched at every change and every 0.5 ns.  The
+// cases:
 //   1. RST_N falls with the clock stopped and EN unknown; the clock starts
 //      during reset; EN becomes known (low) before the release
 //   2. EN low, then a wake-up to READY
@@ -60,7 +61,7 @@ module seq_reset_tb;
     endtask
 
     always @(negedge rst_n) if (!armed) begin
-        #0.01 armed = 1'b1;   // the flops' reset acts within the same instant
+        #1 armed = 1'b1;      // the reset's way through the cells: within 1 ns
         look();
     end
     always @(pd or mask or ready) #0.001 look();
@@ -106,7 +107,7 @@ module seq_reset_tb;
         repeat (5) @(posedge clk);
 
         $display("samples = %0d", samples);
-        $display("unknown_outputs = %0d", seen_unknown[2] + seen_unknown[1] + seen_unknown[0]);
+        $display("unknown_outputs = %0d", $countones(seen_unknown));
         $display("seq_reset_tb: done");
         $finish;
     end

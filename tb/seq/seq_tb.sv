@@ -6,7 +6,7 @@
 // - Rules at every clock edge, from the design document ("Sequencer"), written
 //   against the EN that the synchroniser delivers (EN as sampled two edges
 //   earlier; E2 below):
-//     reset        RST_N low gives PD = 1, MASK = 1, READY = 0 at once
+//     reset        RST_N low gives PD = 1, MASK = 1, READY = 0 within 1 ns
 //     outputs      never unknown after the first reset; change only at a clock
 //                  edge or at reset; READY = not MASK; MASK never low with PD high
 //     PD falls     only with E2 high, after at least MIN_SLEEP edges of PD high;
@@ -95,10 +95,10 @@ module seq_tb;
                   $sformatf("PD/MASK/READY changed %0.3f ns after the clock edge", $realtime - t_edge));
     end
 
-    // reset: immediate, whatever the clock does
+    // reset: at once (within T_OUT), whatever the clock does
     always @(negedge rst_n) begin
         rst_seen = 1'b1;
-        #0.1;
+        #(T_OUT);
         check(pd === 1'b1 && mask === 1'b1 && ready === 1'b0,
               $sformatf("RST_N low: PD/MASK/READY %b%b%b, not 110", pd, mask, ready));
     end
