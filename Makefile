@@ -4,7 +4,8 @@
 #               (flow/seq/): routed layout in build/flow/seq/, and its netlist
 #               as SPICE (build/flow/seq/yantor_seq.sp) for the pd bench
 #   make seq-rtl   the sequencer's Icarus benches by hand (tb/seq/; signoff
-#               runs them as the bench seq_rtl)
+#               runs them as the bench seq_rtl); make seq-gl the same benches
+#               on the flow's routed netlist with the kit's cell models
 #   make layout the drawn core, build/layout/rcg.gds and tia.gds (layout/core.py)
 #   make layout-plots  doc/plots/core_rcg.png and core_tia.png from those GDS
 #   make test   unit tests of the measurement code (tools/)
@@ -25,7 +26,7 @@ RTL_SRC   := rtl/seq.sv
 COSIM_SRC := benches/cosim/seq_cosim.sv
 COSIM_VVP := build/seq_cosim.vvp
 
-.PHONY: all rtl seq-flow seq-rtl layout layout-plots pydeps test estimate crossings check clean
+.PHONY: all rtl seq-flow seq-rtl seq-gl layout layout-plots pydeps test estimate crossings check clean
 
 all: rtl seq-flow layout
 
@@ -49,9 +50,13 @@ seq-flow: $(SEQ_FLOW_SP)
 $(SEQ_FLOW_SP): $(SEQ_FLOW_SRC)
 	NUM_CORES=$(FLOW_CORES) sh flow/seq/flow.sh build
 
-# The self-checking bench and the reset test (needs model/yantor_model.sv)
+# The self-checking bench and the reset test (needs model/yantor_model.sv),
+# on the RTL and, by hand, on the flow's routed netlist
 seq-rtl:
 	sh tb/seq/run.sh
+
+seq-gl: $(SEQ_FLOW_SP)
+	sh tb/seq/run.sh gl
 
 # The drawn core: one klayout.db script draws both cells.
 LAYOUT_GDS := build/layout/rcg.gds build/layout/tia.gds
