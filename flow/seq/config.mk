@@ -14,7 +14,8 @@ export SDC_FILE           = $(YANTOR_ROOT)/flow/seq/constraint.sdc
 
 # Timing at the kit's slow and fast corners, both repaired by the flow: the
 # slowest and the fastest Liberty of the kit for the 1.62-1.98 V, -40 to
-# 125 C range (ss -40 C 1.60 V is slower than ss 100 C 1.60 V at these loads)
+# 125 C range (at these loads ss -40 C is slower than ss 100 C, and ff 100 C
+# faster than ff -40 C)
 LIB_DIR         = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

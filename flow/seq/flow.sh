@@ -30,7 +30,7 @@ build)
     ;;
 report)
     test -f "$RES/6_final.odb" || { echo "seq_flow: no routed layout $RES/6_final.odb (make seq-flow)"; exit 1; }
-    YANTOR_ROOT=$ROOT YANTOR_RES=$RES openroad -no_init -exit -no_splash "$ROOT/flow/seq/report.tcl"
+    YANTOR_ROOT=$ROOT YANTOR_WORK=$WORK YANTOR_RES=$RES openroad -no_init -exit -no_splash "$ROOT/flow/seq/report.tcl"
     ;;
 *)
     echo "usage: flow/seq/flow.sh build|report"; exit 2 ;;

@@ -10,12 +10,13 @@
 #                  capacitance (and fanout, where a limit exists)
 #                  violations over both corners
 set res  $::env(YANTOR_RES)
+set drc_rpt $::env(YANTOR_WORK)/reports/sky130hd/yantor_seq/base/5_route_drc.rpt
 set root $::env(YANTOR_ROOT)
 set lib  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 proc fail {msg} { puts "seq_flow: ERROR, $msg"; exit 1 }
 
-foreach f [list $res/6_final.odb $res/6_final.spef $res/../../../../reports/sky130hd/yantor_seq/base/5_route_drc.rpt] {
+foreach f [list $res/6_final.odb $res/6_final.spef $drc_rpt] {
     if {![file exists $f]} { fail "no [file tail $f] (make seq-flow)" }
 }
 
@@ -50,7 +51,7 @@ read_sdc $root/flow/seq/constraint.sdc
 
 # ---- violations
 set drc 0
-set fp [open $res/../../../../reports/sky130hd/yantor_seq/base/5_route_drc.rpt]
+set fp [open $drc_rpt]
 foreach line [split [read $fp] "\n"] {
     if {[string match "*violation type:*" $line]} { incr drc }
 }
