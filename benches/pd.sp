@@ -2,8 +2,8 @@ YANTOR pd: supply current in power-down, both supplies, CLK running
 * The sequencer holds the channel in power-down: RST_N high, EN low, the
 * 40 MHz clock running, so that the logic's clock gating is exercised (D5).
 * The sequencer is the flow's routed netlist in the kit's cells, on VDDD
-* (build/flow/seq/yantor_seq.sp, made by `make seq-flow`: the cells'
-* transistors, taps and decaps included), so that its leakage and the
+* (build/flow/seq/yantor_seq.sp, made by `make seq-flow`: every cell's
+* transistors from the kit's netlists), so that its leakage and the
 * synchroniser's clocking count in idd_ua. The supply currents of VDD and
 * VDDD are taken from a transient (not an operating point), averaged over
 * 0.35-0.6 us: the sequencer closes its clock gate once the minimum sleep is

@@ -21,8 +21,8 @@ build)
     mkdir -p "$WORK"
     make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/seq/config.mk" \
         YANTOR_ROOT="$ROOT" WORK_HOME="$WORK" NUM_CORES="${NUM_CORES:-1}" finish
-    # the routed netlist with its supply pins (tap and decap cells included:
-    # they leak too), then the cells' transistors from the kit's SPICE
+    # the routed netlist with its supply pins, then the cells' transistors
+    # from the kit's SPICE
     YANTOR_RES=$RES YANTOR_WORK=$WORK openroad -no_init -exit -no_splash "$ROOT/flow/seq/write_cdl.tcl" \
         > "$WORK/write_cdl.log" 2>&1 || { cat "$WORK/write_cdl.log"; exit 1; }
     python3 "$ROOT/flow/seq/cdl2spice.py" "$WORK/yantor_seq.cdl" \
