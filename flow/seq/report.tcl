@@ -6,6 +6,7 @@
 #   derate_pct     the derate found on the worst setup and hold paths: their
 #                  data arrival with the SDC's derate against without it
 #   violations     the sum of drc_violations (detailed router's report),
+#                  placement_violations (check_placement: 1 when it fails),
 #                  antenna_violations (check_antennas), and the max slew,
 #                  capacitance (and fanout, where a limit exists)
 #                  violations over both corners
@@ -57,6 +58,9 @@ foreach line [split [read $fp] "\n"] {
 }
 close $fp
 set ant  [check_antennas]
+# check_placement stops with an error on any illegal or overlapping cell
+set place [expr {[catch {check_placement -verbose} msg] ? 1 : 0}]
+if {$place} { puts "placement: $msg" }
 set slew [sta::max_slew_violation_count]
 set cap  [sta::max_capacitance_violation_count]
 # the kit's Liberty sets no fanout limit, nor does the SDC: counted only
@@ -74,11 +78,12 @@ puts [format "derate_late_pct = %.3f" $derate_late]
 puts [format "derate_early_pct = %.3f" $derate_early]
 puts [format "derate_pct = %.3f" [expr {min($derate_late, $derate_early)}]]
 puts "drc_violations = $drc"
+puts "placement_violations = $place"
 puts "antenna_violations = $ant"
 puts "slew_violations = $slew"
 puts "cap_violations = $cap"
 if {[sta::max_fanout_check_limit] < 1e30} { puts "fanout_violations = $fan" }
-puts "violations = [expr {$drc + $ant + $slew + $cap + $fan}]"
+puts "violations = [expr {$drc + $place + $ant + $slew + $cap + $fan}]"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay min_max -corner slow -digits 3
