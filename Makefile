@@ -40,7 +40,8 @@ $(COSIM_VVP): $(COSIM_SRC) $(RTL_SRC)
 
 # The sequencer through the kit's stock OpenROAD flow ($$FLOW_HOME, sky130hd)
 # into build/flow/seq/, then its routed netlist with the kit's cell netlists
-# as an ngspice include (the pd bench's logic). About 1.5 CPU-minutes.
+# as an ngspice include (the pd bench's logic). About 1.8 CPU-minutes with
+# FLOW_CORES = 2 (1.5 minutes wall).
 FLOW_CORES ?= 2
 SEQ_FLOW_SRC := $(RTL_SRC) $(filter-out flow/seq/report.tcl,$(wildcard flow/seq/*))
 SEQ_FLOW_SP  := build/flow/seq/yantor_seq.sp
