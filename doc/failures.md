@@ -515,3 +515,16 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     it stays open (pending row crossing-rin) until the bias's dependence on
     the resistor corner is taken out, for example with a resistor-corner
     compensated reference or an amplifier whose gm does not follow I0.
+
+## Noise at the trailing edge
+
+76. **One photon fired twice at ff 125 C** (fire_noise row, CI run of the
+    commit that adds this note): once the bench's second pass started from a
+    reset (note 74), its seeded threshold noise took another realization,
+    and the photon at 401.3 ns fired again 0.7 ns after its 7.7 ns pulse
+    ended. The bench's noise is 1.0 mV rms (about twice the channel's own
+    at VOUT - VTH), the discriminator's hysteresis about 1 mV while HIT is
+    high, and ff 125 C has the smallest dV (3.1 mV), so the trailing edge
+    is slowest there relative to the noise. Open (pending row): the lever
+    is more hysteresis while HIT is high, which leaves the leading edge
+    and the offset alone.
