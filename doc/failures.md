@@ -519,7 +519,7 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
 ## Noise at the trailing edge
 
 76. **One photon fired twice at ff 125 C** (fire_noise row, CI run of the
-    commit that adds this note): once the bench's second pass started from a
+    81c232c): once the bench's second pass started from a
     reset (note 74), its seeded threshold noise took another realization,
     and the photon at 401.3 ns fired again 0.7 ns after its 7.7 ns pulse
     ended. The bench's noise is 1.0 mV rms (about twice the channel's own
