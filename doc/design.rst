@@ -239,7 +239,7 @@ at tt. Its input range is 0.15-0.40 V, which VREP (0.28-0.29 V) sits
 inside. The jitter bench takes noise and slope at the preamplifier's
 differential output G1 - G2, so the preamplifier's own noise and bandwidth
 count (R9): its first stage was resized for that figure (failure notes
-63-67), and it still adds 24-43% of the noise power there. The driver's
+63-67), and it still adds 28-48% of the noise power there. The driver's
 release latch lets OUT follow HIT only after MASK has fallen with HIT low
 (D9); three tapered inverters drive 0.5 pF in 0.36 ns (10-90%) at ss -40 C.
 
@@ -252,6 +252,60 @@ clears PD, 64 cycles later MASK falls and READY rises (about 1.66 us from
 EN at 40 MHz); EN falling raises MASK and drops READY at once and PD one
 cycle later. The counter's clock is gated in sleep (D5). The wake bench
 co-simulates it through ngspice's d_cosim.
+
+A self-checking bench (``tb/seq/``, bench seq_rtl) runs it around the
+real-number model in Icarus: rules at every clock edge against the
+synchronised EN; EN held low, a wake-up, EN falling mid-count and mid-run,
+EN toggling faster than the minimum sleep and RST_N during a wake; and at
+every READY the model's bias within 1% and 1-pe crossing within 50 ps of
+settled. A reset test from unknown inputs counts the outputs still unknown
+after reset. Both also pass on the routed netlist (``make seq-gl``).
+
+The kit's stock OpenROAD flow (``flow/seq/``, ``make seq-flow``) places
+and routes 73 cells on a 50 x 50 um die. The clock gate is the kit's
+integrated clock-gate cell, and the clock tree is built on the gated clock
+only, so that asleep the free-running clock reaches just the gate and the
+two synchroniser flops; hold is repaired without dlygate4sd3_1, whose
+high-Vt pfet leaks 0.64 uA at ss 125 C in the kit's models (failure notes,
+"Sequencer: flow, sleep current and benches"). Timed at ss -40 C, 1.60 V
+and ff 100 C, 1.95 V with the routed parasitics and a 5% derate, with no
+violation. Its routed netlist in the kit's cells is the pd bench's
+sequencer: asleep it draws 1.39 uA at ff 125 C, 1.98 V (0.36 uA the clock
+gate, 0.47 uA each synchroniser flop, 0.1 uA leakage), over D5's 1 uA.
+
+Real-number model
+=================
+
+``model/yantor_model.sv`` (module yantor_model, ports pd, mask, out;
+timescale 1ns/1ps) is the channel's small-signal equations, integrated by
+forward Euler at a fixed step: 1 ps for 10 ns after a photon, 10 ps to
+150 ns after it, 1 ns elsewhere. Detector: the Corsi model in the Norton
+form of the Calo reference (section 2), 10 nH and the 1 pF pad. Front end:
+Y_in(s) = G_HF + s C_IN + 1/(R_LF + s L_LOOP (1 + s TAU_L2)(1 + s TAU_L3)),
+M1's gm above the loop's unity gain and the regulation loop's branch, whose
+inductive rise the edge sees. Transimpedance: -K_R (1 + s TAU_Z)/(1 + s
+TAU_P)/(1 + s TAU_O)^3/(1 + s TAU_O4) on M1's current (clipped at I_B), then
+the 5 ns high-pass. Threshold VREP - dV; the preamplifier as one pole
+deciding at V_X with 1 mV of hysteresis, T_DD to OUT through the release
+latch (D9). Wake-up: bias error 100% until T_START after PD falls, then
+exponential with TAU_BIAS; the gm scale with the bias fraction.
+
+Every parameter comes from the corner's own block runs in the model bench
+(``tools/model_bench.py``, ``benches/model/``): one AC run of the channel
+with the detector, fitted together with the whole response from the
+detector to VOUT over 3 MHz-1.5 GHz; the bias block's start-up; bias, disc
+and drv under five input ramps, one at the model's own 1-pe slope. The
+bench then runs the transistor channel and the model at the model's
+maximum-slope level and prints the difference of their photon-to-OUT times
+(row model_tcross) and the model's R_in at 10 MHz (the project's row
+model_rin, held to the rin limit; the swapped-inputs fault moves it),
+with every fitted parameter. Left out: the front end's large-signal
+behaviour (walk above about 100 pe is the model's), the threshold DAC,
+noise (the records take it from the jitter bench), and the channel's own
+settling after wake-up beyond the bias block's (failure notes, "Real-number
+model"). ``make model-records`` writes, from the model with each corner's
+fitted parameters, the crossing time and walk from 1 to 1000 pe and the
+jitter against the threshold level (``build/model_records/record.md``).
 
 Threshold source in the benches
 ===============================
@@ -292,8 +346,8 @@ class-AB sink"); IN itself still moves a few hundred mV during the 3.2 mA
 rectangle (D6's +-50 mV budget is not met; pending row in-dev).
 
 Power-down (limit 5 uA at ff 125 C, 1.98 V): analog and driver 3 uA or less;
-the sequencer's sleep current is counted once its gate-level netlist joins
-the pd bench (a later issue).
+the sequencer 1 uA or less (D5), measured 1.39 uA with its routed netlist in
+the pd bench (pending seq-sleep).
 
 Wake-up (limits 2 us, 1% bias error, 50 ps crossing shift): READY 64
 cycles after PD falls (1.6 us); the bias lines and their local filters

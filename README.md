@@ -12,9 +12,11 @@ single-photoelectron (160 fC into 50 pF with 10 nH) timing jitter.
 
 The current buffer (rcg) and the transimpedance stage (tia) are drawn
 (`layout/core.py`) and every row runs on their extracted netlists; bias,
-discriminator and driver are schematics. The rows not met, and the parts not
-built yet (the real-number model, the logic's flow and self-checking bench,
-the datasheet), are listed with their reasons in `signoff/pending`. The
+discriminator and driver are schematics. A real-number SystemVerilog model
+(`model/yantor_model.sv`) takes its parameters from each corner's block runs;
+the sequencer has a self-checking bench around the model and goes through
+the kit's stock OpenROAD flow. The rows not met, and the parts not built yet
+(the datasheet), are listed with their reasons in `signoff/pending`. The
 design document is `doc/design.rst`, the review table
 `doc/design_review.rst`, the design failures `doc/failures.md`.
 
@@ -114,7 +116,8 @@ commit's netlists, `signoff sim` at tt, drawn rcg and tia): Rin(10 MHz)
 
 Two commands do all the set-up on a fresh machine of this project's kind
 (SKY130 under `$PDK_ROOT`, ngspice, Icarus Verilog, KLayout with its Python
-module in `$PYTHON_EXE`, Magic, Netgen and `signoff` on the path):
+module in `$PYTHON_EXE`, Magic, Netgen, Yosys, OpenROAD with its stock
+flow under `$FLOW_HOME`, and `signoff` on the path):
 
 ```
 make estimate     # the main job: Rin, slope, .noise output noise and jitter at tt, as an estimate
@@ -144,7 +147,14 @@ the schematic rcg and tia). Other targets: `make layout` (the GDS in
 `make crossings` (each block's shortest bench at the crossing corners:
 slow silicon cold at 1.98 V, fast silicon hot at 1.62 V, and the resistor
 and capacitor corners against the transistors'; record in
-`build/crossings/record.md`).
+`build/crossings/record.md`), `make seq-flow` (the sequencer through the
+stock OpenROAD flow into `build/flow/seq/`, and its routed netlist as SPICE
+for the pd bench), `make seq-rtl` and `make seq-gl` (the sequencer's
+Icarus benches on the RTL and on the routed netlist), `make model` (the
+real-number model in Icarus, one photon with its typical-corner
+parameters) and `make model-records` (from the model with each corner's
+fitted parameters: crossing time and walk from 1 to 1000 pe, jitter
+against the threshold; record in `build/model_records/record.md`).
 
 ## Blocks
 
@@ -166,6 +176,13 @@ topology and the budgets: `doc/design.rst`.
 
 - `ip/` blocks; `rtl/` sequencer; `layout/` the drawn core (`core.py`,
   klayout.db; `plot.py` its pictures)
+- `model/`: the real-number model (`yantor_model.sv`) and its photon bench
+  (`yantor_model_tb.sv`); `benches/model/` the model bench's block runs;
+  `tools/model_bench.py` the model bench (fits, the model in Icarus, the
+  comparison) and the model's records
+- `tb/seq/`: the sequencer's self-checking bench and reset test;
+  `flow/seq/`: its flow (configuration, SDC, clock-gate cell, timing
+  report, netlist to SPICE)
 - `benches/` ngspice decks (`lib/` the Corsi SiPM model, the channel
   harness, the threshold DAC and the sequencer's d_cosim subcircuit;
   `post/` the benches' post-processing; `cosim/` the Verilog shell)
@@ -173,8 +190,10 @@ topology and the budgets: `doc/design.rst`.
   and jitter measurement (product code); `tools/estimate.py`: `make
   estimate`; `tools/crossings.toml`, `tools/crossings_record.py`: `make
   crossings`
-- `tests/`: pytest of the measurement code (`cases/` its inputs, made by
-  `cases/make_cases.py`); `tests/faults/` the planted faults' patches
+- `tests/`: pytest of the measurement code and the model bench (`cases/`
+  their inputs, made by `cases/make_cases.py` and
+  `cases/model/make_model_cases.py`); `tests/faults/` the planted faults'
+  patches
 - `signoff/`: `yantor.toml` (the channel), `core.toml` (the drawn core),
   the locked limits' copies, `pending` (what is not met or not built)
 - `doc/`: `design.rst`, `design_review.rst`, `failures.md`, `plots/`

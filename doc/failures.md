@@ -518,7 +518,7 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
 
 ## Noise at the trailing edge
 
-76. **One photon fired twice at ff 125 C** (fire_noise row, CI run of the
+76. **One photon fired twice at ff 125 C** (fire_noise row, CI run of commit
     81c232c): once the bench's second pass started from a
     reset (note 74), its seeded threshold noise took another realization,
     and the photon at 401.3 ns fired again 0.7 ns after its 7.7 ns pulse
@@ -528,3 +528,73 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     is slowest there relative to the noise. Open (pending row): the lever
     is more hysteresis while HIT is high, which leaves the leading edge
     and the offset alone.
+
+## Real-number model
+
+77. **The |Zin| fit missed its peak near 130 MHz** (9% rms over
+    3 MHz-1.5 GHz, tt) with one loop branch R_LF + s L_LOOP. Fix: two
+    further poles in that branch, and the fit held also on the whole
+    response from the detector to VOUT: 4.7-7.2% rms over the corners.
+78. **One high-pass and three poles left the transimpedance 9% off** (rms).
+    Fix: a lead-lag and a fourth pole of its own (the stage's delay above
+    1 GHz): 1.9-4.1% rms; the 1-pe crossing at tt went from 78 to 52 ps off
+    the transistors'.
+79. **A discriminator fitted to ramps alone made the model 83-121 ps
+    early.** Fix: a fifth ramp at the model's own 1-pe slope, weighted 3;
+    the discriminator model is then within 3 ps on the transistors' own
+    VOUT.
+80. **The bias settling read a time constant of 0.5 ns** when fitted from
+    its 50% and 1% points, because the wake boost overshoots. Fix: the 10%
+    and 0.1% points.
+81. **tcross_shift_ps made a wake-up take 8 s in Icarus** (239 shadow runs
+    of the pulse equations). Fix: a 5 ps shadow step and at most one run
+    every 5 ns: 55 runs, 1.7 s.
+82. **The discriminator's block run gave a delay of -33 ns** at 8 mV/ns: its
+    first ramp overlapped the second's slot. Fix: the first ramp held to
+    35 ns.
+83. **The transistor channel's VOUT drifts 0.7 mV in the first 10 ns** after
+    the operating point, so a photon at 10 ns crossed early. Fix: the
+    photon at 20 ns.
+84. **The model's 1-pe pulse is about 4% high and 25 ps early** (open, within
+    the row): 8.15 against 7.81 mV at tt. The discriminator model is within
+    3 ps on the transistors' VOUT, and the fit matches the AC run's own
+    response; most of the gap lies between ngspice's AC and transient runs
+    of the same channel (a sine at the anode reads 2.1, 1.1 and 0.7% under
+    the AC response at 50, 100 and 200 MHz). model_tcross is met (41-69 ps
+    against 150 ps), all of it the model early.
+85. **The model's wake-up is the bias block's start-up alone** (open): it
+    settles within about 0.3 us, so the model's bias_err_pct and
+    tcross_shift_ps read near zero at READY; the transistor channel reads
+    0.06-0.42% and 4-33 ps there (wake bench). The sequencer's bench around
+    the model therefore checks the sequence, not the channel's settling,
+    which is the wake bench's.
+
+## Sequencer: flow, sleep current and benches
+
+86. **The stock clock tree cost 20 uA in sleep.** The free-running clock
+    went through eight clkbuf_8 (root, two latency-balancing buffers,
+    leaves to the clock gate and the synchroniser): the routed logic drew
+    20.7 uA asleep at ff 125 C, 1.98 V in ngspice. Cause: the tree builder
+    buffers every clock net and balances the gate's branch against the
+    registers'. Fix: the tree on the gated clock only (CTS_ARGS -clk_nets
+    gclk, clkbuf_2 and clkbuf_4): 1.39 uA.
+87. **Hold buffers leaked 0.64 uA each at ss 125 C.** Eight dlygate4sd3_1
+    from the hold repair put the pd bench at 6.10 uA at ss 125 C, 1.62 V
+    (limit 5): in the kit's ngspice models the cell's W 0.42 / L 0.5
+    pfet_01v8_hvt leaks 0.64 uA there (1 nA at ff 125 C; the kit's Liberty
+    gives 3.6 nA at ss 100 C); other buffers leak 10-20 pA. Fix:
+    dlygate4sd3_1 not used; clkdlybuf4s50_1 takes its place: 0.97 uA.
+88. **The bench's first run failed every cycle.** Icarus 13.0 returned 1
+    from $isunknown of a known concatenation ({1,1,0}): 835 false failures;
+    and the reset test's sum of three 1-bit flags wrapped (three unknown
+    outputs printed 1). Fix: a reduction XOR compared with x, and
+    $countones. Found with planted RTL mutants, each of which then failed a
+    bench.
+89. **Reset checks at 0.1 ns failed on the routed netlist.** RST_N reaches
+    the outputs through the input buffer, the reset synchroniser, a hold
+    buffer, the state flop and the output buffer (about 0.6 ns). Fix: both
+    benches allow 1 ns, as after a clock edge.
+90. **The sequencer draws 1.39 uA asleep** at ff 125 C, 1.98 V against D5's
+    1 uA (open, pending seq-sleep): the clock gate (0.36 uA) and the two
+    synchroniser flops (0.47 uA each) still see the 40 MHz clock while EN is
+    awaited; leakage is 0.1 uA. The pd row is met (2.53 uA).
