@@ -368,7 +368,7 @@ samples; rcg and tia drawn and extracted; record in
 ``build/crossings/record.md``): slow silicon at -40 C and 1.98 V,
 fast silicon at 125 C and 1.62 V, and slow silicon with the resistor and
 capacitor corners low, fast with them high, at both temperatures. The run
-on the netlists of the commit that adds this section: fire, startup and
+on the netlists of commit 81c232c: fire, startup and
 offset (2.2-2.6 mV) hold everywhere; Rin(10 MHz) reads 15.3 ohm at ss
 -40 C, 1.98 V, 24.4 ohm at ff 125 C, 1.62 V, 8.5-23.0 ohm on three of the
 resistor and capacitor crossings, and 35.3 ohm at fast silicon with high
@@ -389,7 +389,7 @@ Figures and runs
 ================
 
 Figures quoted as "extracted" or "drawn core" come from the CI run of
-commit b424356 (``bash .ci/run`` on a clean clone, 2026-12-22:
+commit 555acd1 (``bash .ci/run`` on a clean clone, 2026-12-22:
 ``signoff run`` of ``signoff/yantor.toml`` and ``signoff/core.toml``, rcg
 and tia drawn and extracted, bias, disc and drv schematics) or, where a
 paragraph names it, from a ``signoff sim`` run of this session on the same

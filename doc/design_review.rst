@@ -28,20 +28,20 @@ otherwise.
      - gm1 of 14 mS (I_B 675 uA); the slope taken from the transient with the
        front end's real Zin(s)
      - rin (zin100_ohm, zin300_ohm); jitter
-     - open: ``|Zin|`` 86-94 ohm at 300 MHz and 78-117 ohm at 100 MHz (drawn core); jitter 35.4-70.5 ps, missed at ss 125 C and ff 125 C (pending)
+     - open: ``|Zin|`` 75-94 ohm at 300 MHz and 78-117 ohm at 100 MHz (drawn core); jitter 35.3-70.9 ps, missed at ss 125 C and ff 125 C (pending)
    * - D2
      - the input node is the loop's second pole
      - high
      - the amplifier's unity gain kept inside a window, 33-57 MHz
      - stab (pm_deg, fu_mhz); rin at ss 125 C
-     - closed: phase margin 46.2 deg (ff -40 C) to 56.3 deg; Rin(10 MHz) 10.2-23.9 ohm, met at every corner
+     - closed: phase margin 46.1 deg (ff -40 C) to 56.2 deg; Rin(10 MHz) 10.1-23.7 ohm, met at every corner; 35.3 ohm at the crossing of fast silicon with high resistors and capacitors, 125 C (``make crossings``, pending crossing-rin)
    * - D3
      - bias-line noise unfiltered
      - medium
      - local RC filters of 100 ns or less on VREF, the sink gates and VBL; the
        output's high-pass removes the rest below 30 MHz
      - jitter (share_bias_pct, schematic run)
-     - closed: bias lines 0.8-0.9% of the noise power at the preamplifier output (tt, ss 125 C, drawn core)
+     - closed: bias lines 1.0-1.4% of the noise power at the preamplifier output (drawn core, five corners)
    * - D4
      - a PTAT baseline against an absolute threshold
      - high
@@ -52,23 +52,23 @@ otherwise.
    * - D5
      - sleep current of the clocked sequencer left out
      - medium
-     - the counter's clock gated in sleep; its gate-level netlist joins the
-       pd bench in the next issue
-     - pd (analog and driver only)
-     - open: the logic's sleep current is not counted yet (pending seq-flow)
+     - the counter's clock gated in sleep, the clock tree on the gated clock
+       only; the flow's routed netlist in the kit's cells in the pd bench
+     - pd (idd_d_ua)
+     - open: the logic draws 1.39 uA asleep at ff 125 C, 1.98 V against its 1 uA budget (pending seq-sleep); the pd row is met
    * - D6
      - overload recovery
      - high
-     - continuous class-AB sink from M1's gate, gate clamp; the coupled output
-       and the 120 uA VREP buffer
+     - continuous class-AB sink from M1's gate, released at 100 uA; gate
+       clamp; the coupled output and the 120 uA VREP buffer
      - overload (baseline_err_pct, in_dev_mv)
-     - closed for the row: 0.32-3.9% (ss 125 C worst); IN still moves 250-790 mV (pending in-dev)
+     - closed for the row: 0.83-1.67%; IN still moves 264-809 mV (pending in-dev)
    * - D7
      - the class-A input saturated at a few pe
      - medium
      - class-AB sink sized for the 100-pe peak
      - overload (in_dev_100pe_mv, err_100pe_pct, err_1000pe_pct)
-     - open: IN moves 170-199 mV at 100 pe (budget 50 mV, pending in-dev); 150 ns after 100 and 1000 pe the baseline is within 0.3-4.3% of A1
+     - open: IN moves 169-199 mV at 100 pe (budget 50 mV, pending in-dev); 150 ns after 100 and 1000 pe the baseline is within 0.1-6.8% of A1
    * - D8
      - a short power-down must re-arm the start-up
      - high
@@ -87,14 +87,15 @@ otherwise.
      - 700 uA in the pair; bleed sinks cut the loads' and outputs' current
        to about 110 uA
      - jitter (share_amp_pct, schematic run)
-     - open for the jitter row: the rcg is 45-53% of the noise power at the preamplifier output (drawn core, no split inside it); 27% for the amplifier at tt on the schematic (this session's jitter run before the discriminator change)
+     - open for the jitter row: the rcg is 53% of the noise power at the preamplifier output at tt (drawn core, no split inside it); 27% for the amplifier at tt on the schematic (failure notes 41-47)
    * - D11
      - 1 mV allocations at the low-gain corners
      - high
-     - bias lines within 0.1% by READY (VBN filter 85 ns); the wake row's
-       threshold is the corner's own
+     - VBN and VBP lines at 50 uA, so the sinks' line settles with 0.15 us;
+       the wake row's threshold is the corner's own, and its settled photon
+       has a photon before it as the woken one has
      - wake (tcross_shift_ps, bias_err_pct)
-     - open: bias error at READY 0.21-1.97% (missed at ss -40 C); crossing shift 105-591 ps (pending)
+     - closed: bias error at READY 0.0005-0.42%; crossing shift 4.4-33.2 ps
    * - D12
      - low-Vt devices leak in power-down
      - high
@@ -113,14 +114,14 @@ otherwise.
      - medium
      - VOUT rests on VREP; the VREP buffer absorbs the overload's kick
      - overload (thr_err_pct, row overload_threshold)
-     - closed: VOUT - VREP within 0.42-2.2% of A1 150 ns after the rectangle
+     - closed: VOUT - VREP within 0.89-1.84% of A1 150 ns after the rectangle
    * - case 2
      - noise on the trailing edge gives extra pulses
      - medium
      - about 1 mV of hysteresis while HIT is high; the high-pass's overshoot
        after a pulse moves VOUT away from the threshold
      - fire_noise (rows fire_noise, fire_noise_missed)
-     - closed: 0 extra pulses and 0 missed photons at every corner
+     - open: 1 extra pulse in ten photons at ff 125 C with the bench's present noise realization, 0 elsewhere; 0 missed photons (pending)
    * - R1
      - the threshold reference does not survive mismatch (21.5 mV sigma)
      - high
@@ -140,35 +141,36 @@ otherwise.
      - third jitter attempt from an analysis by band and device (failure notes
        41-47): I_B 675 uA, output high-pass, bleed sinks
      - rin (zin100_ohm, zin300_ohm); jitter
-     - open: ``|Zin(300 MHz)|`` 86 ohm at tt (127 before); jitter from VOUT alone 34.1 ps at tt (44.9 before), over the whole chain 35.4-70.5 ps (pending)
+     - open: ``|Zin(300 MHz)|`` 86 ohm at tt (127 before); jitter from VOUT alone 34.1 ps at tt (44.9 before) and 45.6-45.8 ps at the hot corners, over the whole chain 35.3-70.9 ps (pending)
    * - R4
      - Rin rises as 1/T squared
      - high
      - the unity-gain window widened with gm1 (I_B, the input node's pole);
        the bias stays near PTAT
      - rin at ss 125 C
-     - closed for the row: Rin(10 MHz) 23.9 ohm at ss 125 C (33.0 before); the stretch row (15 ohm) is missed at three corners
+     - closed for the row: Rin(10 MHz) 23.7 ohm at ss 125 C (33.0 before); the stretch row (15 ohm) is missed at three corners
    * - R5
      - wake-up set by the servo's start and a bias line's slewing
      - high
-     - the servo is gone; the sinks' gate filter cut to 85 ns; the dead VBN
-       filter in the tia removed; the wake current's peak printed
-     - wake (bias_err_pct, isup_peak_ma)
-     - open: wake_bias missed at ss -40 C (1.97%); the supply current peaks at 2.6-6.0 times its settled value at wake-up (isup_peak_ratio)
+     - the servo is gone; the dead VBN filter in the tia removed; the sinks'
+       line (VBN at 50 uA, 6 k and about 20 pF) settles with 0.15 us; the
+       wake current's peak printed, budget six times the settled current
+     - wake (bias_err_pct, isup_peak_ma, isup_peak_ratio)
+     - closed: bias error at READY 0.42% at most (ss 125 C); the supply current peaks at 2.6-5.4 times its settled value (9.3-14.6 mA)
    * - R6
      - the wake row measured D4's fault
      - medium
      - the wake row's threshold is the corner's own maximum-slope level from a
        settled photon in the same deck; the fixed-dV shift printed beside it
      - wake (tcross_shift_ps, tcross_shift_fixed_ps)
-     - closed for the bench: the row uses the corner's own level; the row itself is missed (105-591 ps, pending)
+     - closed: the row uses the corner's own level and reads 4.4-33.2 ps; the fixed-dV shift beside it 0.6-7.7 ps
    * - R7
      - the overload kicks the amplifier's reference
      - high
      - VOUT no longer follows VREF's kick: the high-pass removes the slow
        recovery, the VREP buffer absorbs the kick through C_C
      - overload (baseline_err_pct, thr_err_pct)
-     - closed: overload 0.32-3.9%, overload_threshold 0.42-2.2%
+     - closed: overload 0.83-1.67%, overload_threshold 0.89-1.84%
    * - R8
      - no parasitics at IN and VOUT
      - high
@@ -182,14 +184,14 @@ otherwise.
      - noise and slope at the preamplifier's output; the baseline servo, the
        only other loop, is gone; make estimate through signoff sim
      - jitter (jitter_ps); make estimate
-     - closed: jitter_ps at the preamplifier's output (the discriminator adds 32-41% of the noise power there, pending disc-noise-share); make estimate through signoff sim
+     - closed: jitter_ps at the preamplifier's output (the discriminator adds 28-48% of the noise power there, pending disc-noise-share); make estimate through signoff sim
    * - R10
      - CI failed under load (startup bench over its time-out)
      - high
      - a short startup bench; time steps sized to what each bench measures;
        CI prints its CPU time
      - .ci/run (CPU time printed)
-     - open: every bench within its time-out (wake 16-17 CPU-minutes a corner against 45); CI took 27 minutes wall and 175 CPU-minutes (pending ci-time)
+     - closed: every bench far inside its time-out (wake 6-7 CPU-minutes a corner against 45); CI took 11 minutes wall and 59 CPU-minutes on 8 cores
    * - R11
      - the threshold comes from an ideal source
      - medium
@@ -198,4 +200,4 @@ otherwise.
      - every bench that drives VTH
      - closed: benches/lib/vthdac.sp in every such deck
 
-Run: the CI run of commit b424356 (`bash .ci/run` on a clean clone, 2026-12-22; `signoff run` of signoff/yantor.toml and signoff/core.toml, both SIGNOFF OPEN), drawn and extracted rcg and tia; the figures marked "schematic" come from this session's `signoff sim ... --schematic` runs named in the failure notes.
+Run: the CI run of commit 555acd1 (`bash .ci/run` on a clean clone, 2026-12-22; `signoff run` of signoff/yantor.toml and signoff/core.toml, both SIGNOFF OPEN), drawn and extracted rcg and tia; the figures marked "schematic" come from this session's `signoff sim ... --schematic` runs named in the failure notes; the crossing corners from `make crossings` on the same netlists.

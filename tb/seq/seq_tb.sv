@@ -217,6 +217,19 @@ module seq_tb;
         end
     endtask
 
+    // after EN's return: READY came, the power-down before it lasted the
+    // minimum sleep at least, and READY rose N_WAKE cycles after PD fell
+    task automatic check_rewake(input string label);
+        bit rose;
+        wait_ready(N_WAKE + MIN_SLEEP + 10, rose);
+        check(rose, {label, ": no READY after EN came back"});
+        check(t_pd_fall - t_pd_rise >= MIN_SLEEP * T_CLK - 0.01,
+              $sformatf("%s: power-down lasted %0.1f ns (minimum %0.1f)", label,
+                        t_pd_fall - t_pd_rise, MIN_SLEEP * T_CLK));
+        check(near(t_ready_rise - t_pd_fall, N_WAKE * T_CLK),
+              {label, ": READY not N_WAKE cycles after PD fell"});
+    endtask
+
     // a photon now; returns the OUT rising edges within 50 ns
     task automatic photon_outs(output int n);
         int n0;
@@ -281,11 +294,7 @@ module seq_tb;
         // ---- EN back after 3 cycles, faster than the minimum sleep
         $display("scenario: EN back within the minimum sleep");
         set_en(1, 3.0);
-        wait_ready(N_WAKE + MIN_SLEEP + 10, rose);
-        check(rose, "no READY after EN came back within the minimum sleep");
-        check(t_pd_fall - t_pd_rise >= MIN_SLEEP * T_CLK - 0.01,
-              $sformatf("power-down lasted %0.1f ns (minimum %0.1f)", t_pd_fall - t_pd_rise, MIN_SLEEP * T_CLK));
-        check(near(t_ready_rise - t_pd_fall, N_WAKE * T_CLK), "READY not N_WAKE cycles after PD fell");
+        check_rewake("EN back within the minimum sleep");
         cycles(5);
 
         // ---- EN falling mid-count, back one cycle later
@@ -303,11 +312,7 @@ module seq_tb;
         check(t_pd_rise > t_en && t_pd_rise - t_en > 3 * T_CLK && t_pd_rise - t_en <= 4 * T_CLK,
               $sformatf("PD rose %0.1f ns after EN fell mid-count (3-4 cycles)", t_pd_rise - t_en));
         set_en(1, 9.9);
-        wait_ready(N_WAKE + MIN_SLEEP + 10, rose);
-        check(rose, "no READY after the count was restarted");
-        check(t_pd_fall - t_pd_rise >= MIN_SLEEP * T_CLK - 0.01,
-              $sformatf("restart: power-down lasted %0.1f ns (minimum %0.1f)", t_pd_fall - t_pd_rise, MIN_SLEEP * T_CLK));
-        check(near(t_ready_rise - t_pd_fall, N_WAKE * T_CLK), "restart: READY not N_WAKE cycles after PD fell");
+        check_rewake("restart");
         cycles(5);
 
         // ---- EN toggling faster than the minimum sleep: pulses of 2-3 cycles

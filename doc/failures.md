@@ -470,7 +470,7 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     50 uA, 2.72%. Fix at the cause: the follower's sink at 100 uA (10 units;
     it draws nothing at rest, where the follower is off and FS sits at VSS):
     IN's low point at ss 125 C rose to 0.19 V, and the row read 0.51% there
-    on the schematic and 0.83-1.66% on the drawn core over the five corners
+    on the schematic and 0.83-1.67% on the drawn core over the five corners
     (signoff sim, overload bench; worst ff -40 C).
 74. **An operating point failed after the fix.** On the schematic netlists
     at ss -40 C the overload deck's operating point failed (gmin and source
