@@ -4,9 +4,9 @@
 * an lvt pmos mirror, a pmos common-source stage matched to that mirror (its
 * trip tracks the mirror, so no inverter threshold enters the offset), one
 * inverter. About 360 uA at tt (tail 190, cascode branches 2 x 40, stage 2
-* 40, stage 3 20, VCN and VSN replicas 2 x 10; the active-power row at ff
-* 125 C, 1.98 V leaves no more). Hysteresis about 1 mV, on only while HIT is
-* high. The jitter bench reads noise and slope at G1 - G2: stage 1 is sized
+* 40, stage 3 20, VCN and VSN replicas 2 x 10; the channel's 3.0 mA
+* ceiling at tt leaves about 0.4 mA more). Hysteresis about 1 mV, on only
+* while HIT is high. The jitter bench reads noise and slope at G1 - G2: stage 1 is sized
 * for that figure (gm of the pair up, gm of the fold sinks down, loads and
 * fold node faster), stage 2 and 3 decide.
 * Power-down (PD high): local copies of VBN/VBP are cut and parked, every

@@ -525,9 +525,14 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     ended. The bench's noise is 1.0 mV rms (about twice the channel's own
     at VOUT - VTH), the discriminator's hysteresis about 1 mV while HIT is
     high, and ff 125 C has the smallest dV (3.1 mV), so the trailing edge
-    is slowest there relative to the noise. Open (pending row): the lever
-    is more hysteresis while HIT is high, which leaves the leading edge
-    and the offset alone.
+    is slowest there relative to the noise. Attempt 1: hysteresis of about
+    2 mV (the sink on F2 at 2.6 uA): 0 extra pulses and 0 missed photons at
+    tt, ss 125 C, ff -40 C and ff 125 C (signoff sim, drawn core), but the
+    fire_noise deck's first operating point at ss -40 C then failed, and
+    ngspice's transient fallback was still running after 7.5 CPU-minutes;
+    not adopted, since the row would have had no value there. Open (pending
+    row): the hysteresis with an operating point that converges at every
+    corner.
 
 ## Real-number model
 
