@@ -530,11 +530,9 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     tt, ss 125 C, ff -40 C and ff 125 C (signoff sim, drawn core), but the
     fire_noise deck's first operating point at ss -40 C then failed, and
     ngspice's transient fallback was still running after 7.5 CPU-minutes;
-    not adopted, since the row would have had no value there. Fix
-    (attempt 2): the same 2 mV, with the fire_noise deck's shunt from every
-    node at 10 Gohm instead of 1 Tohm (the deck reads only OUT's pulses):
-    its operating points at ss -40 C then converged without the fallback,
-    and the row read 0 extra pulses there.
+    not adopted, since the row would have had no value there. Open (pending
+    row): the hysteresis with an operating point that converges at every
+    corner.
 
 ## Real-number model
 
