@@ -62,12 +62,9 @@ xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
 vprobe PAD IN dc 0 ac 0
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
-* running-state guesses for the operating point, as benches/lib/channel.sp;
-* 10 Gohm from every node here (1 Tohm there): with 2 mV of hysteresis the
-* operating point at ss -40 C failed with 1 Tohm and ngspice's fallback ran
-* for minutes; this bench reads only OUT's pulses
+* running-state guesses for the operating point, as benches/lib/channel.sp
 .nodeset v(xdut.xbias.vn)=0.75 v(xdut.vbn)=0.74
-.option itl1=1000 rshunt=1e10
+.option itl1=1000 rshunt=1e12
 
 .control
 set num_threads=1

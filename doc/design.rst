@@ -65,7 +65,7 @@ rcg     VDD VSS PD IN IOUT VBN VBP VBC VREF        M1, I_B sink, regulation ampl
 tia     VDD VSS PD IIN VOUT VREP VBP VBC VBL       mirror K = 1/2, R_L, high-pass coupling,
                                                    VREP buffer
 disc    VDD VSS PD INP INN VBN VBP HIT             folded-cascode preamplifier, two gain
-                                                   stages, ~2 mV hysteresis while HIT is high
+                                                   stages, ~1 mV hysteresis while HIT is high
 drv     VDDD VSS MASK IN OUT                       release latch (D9), driver into 0.5 pF
 seq     clk rst_n en -> pd mask ready              synchroniser, minimum sleep, wake count
 ======  =========================================  =========================================
@@ -234,7 +234,7 @@ inversion, gm/Id near 6, so their noise current is low), cascodes at 40 uA
 and resistor loads of about 12.5 k (no threshold mismatch; gain about 10 to
 the G nodes, bandwidth 0.85-1.2 GHz); then an NMOS second stage with a
 low-Vt mirror and a third stage matched to that mirror, and an inverter;
-about 2 mV of hysteresis acts only while HIT is high. It draws about 360 uA
+about 1 mV of hysteresis acts only while HIT is high. It draws about 360 uA
 at tt. Its input range is 0.15-0.40 V, which VREP (0.28-0.29 V) sits
 inside. The jitter bench takes noise and slope at the preamplifier's
 differential output G1 - G2, so the preamplifier's own noise and bandwidth
@@ -286,7 +286,7 @@ M1's gm above the loop's unity gain and the regulation loop's branch, whose
 inductive rise the edge sees. Transimpedance: -K_R (1 + s TAU_Z)/(1 + s
 TAU_P)/(1 + s TAU_O)^3/(1 + s TAU_O4) on M1's current (clipped at I_B), then
 the 5 ns high-pass. Threshold VREP - dV; the preamplifier as one pole
-deciding at V_X with 2 mV of hysteresis, T_DD to OUT through the release
+deciding at V_X with 1 mV of hysteresis, T_DD to OUT through the release
 latch (D9). Wake-up: bias error 100% until T_START after PD falls, then
 exponential with TAU_BIAS; the gm scale with the bias fraction.
 

@@ -118,7 +118,7 @@ otherwise.
    * - case 2
      - noise on the trailing edge gives extra pulses
      - medium
-     - about 2 mV of hysteresis while HIT is high; the high-pass's overshoot
+     - about 1 mV of hysteresis while HIT is high; the high-pass's overshoot
        after a pulse moves VOUT away from the threshold
      - fire_noise (rows fire_noise, fire_noise_missed)
      - open: 1 extra pulse in ten photons at ff 125 C with the bench's present noise realization, 0 elsewhere; 0 missed photons (pending)

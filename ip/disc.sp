@@ -5,7 +5,7 @@
 * trip tracks the mirror, so no inverter threshold enters the offset), one
 * inverter. About 360 uA at tt (tail 190, cascode branches 2 x 40, stage 2
 * 40, stage 3 20, VCN and VSN replicas 2 x 10; the channel's 3.0 mA
-* ceiling at tt leaves about 0.4 mA more). Hysteresis about 2 mV, on only
+* ceiling at tt leaves about 0.4 mA more). Hysteresis about 1 mV, on only
 * while HIT is high. The jitter bench reads noise and slope at G1 - G2: stage 1 is sized
 * for that figure (gm of the pair up, gm of the fold sinks down, loads and
 * fold node faster), stage 2 and 3 decide.
@@ -82,10 +82,9 @@ XI2P HIT C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=
 XI2N HIT C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- hysteresis --------------------------------------------------------------
-* while HIT is high, ~2.6 uA leaves F2 (1.3/2 from VBNL): INP must rise
-* ~2.6 uA/gm1 = about 2 mV above INN to release HIT (with 1 mV, 1 mV rms of
-* threshold noise re-fired a photon's trailing edge at ff 125 C); the switch
-* sits at the source so HIT's edge does not kick F2
-XHS F2 VBNL HN VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* while HIT is high, ~1.3 uA leaves F2 (0.65/2 from VBNL): INP must rise
+* ~1.3 uA/gm1 = about 1 mV above INN to release HIT; the switch sits at the
+* source so HIT's edge does not kick F2
+XHS F2 VBNL HN VSS sky130_fd_pr__nfet_01v8 w=0.65 l=2 ad=0.189 as=0.189 pd=1.88 ps=1.88
 XHW HN HIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends disc

@@ -111,7 +111,7 @@ module yantor_model (input wire pd, input wire mask, output wire out);
   parameter real DV       = 0.004066;   // threshold depth below VREP
   parameter real TAU_PRE  = 5.289e-10;  // preamplifier's pole
   parameter real V_X      = 0.000677;   // its deciding level
-  parameter real V_HYS    = 2.0e-3;     // hysteresis (disc block)
+  parameter real V_HYS    = 1.0e-3;     // hysteresis (disc block)
   parameter real T_DD     = 1.002e-09;  // gain stages and driver
   // ---- bias ----
   parameter real T_START  = 1.081e-07;  // start delay after pd falls

@@ -175,7 +175,7 @@ topology and the budgets: `doc/design.rst`.
 | bias | VDD VSS PD VBN VBP VBC VREF VBL | beta multiplier (res_high_po), start-up re-armed by every PD pulse, one-shot wake boosts, VREF = 0.35 V, VBL = 0.8 VREF | schematic |
 | rcg | VDD VSS PD IN IOUT VBN VBP VBC VREF | M1 (nfet_01v8_lvt, 675 uA), I_B sink, symmetrical OTA with bleed sinks and C_G at M1's gate, class-AB sink, M1-gate clamp, local filters | drawn, 44,335 um2 |
 | tia | VDD VSS PD IIN VOUT VREP VBP VBC VBL | low-voltage cascode PMOS mirror x 1/2, R_L = 2.1 k, 5 ns high-pass (C_C, R_C) to VOUT, VREP buffer | drawn, 24,047 um2 |
-| disc | VDD VSS PD INP INN VBN VBP HIT | folded-cascode preamplifier, two gain stages, about 2 mV of hysteresis after HIT rises | schematic |
+| disc | VDD VSS PD INP INN VBN VBP HIT | folded-cascode preamplifier, two gain stages, about 1 mV of hysteresis after HIT rises | schematic |
 | drv | VDDD VSS MASK IN OUT | release latch (D9), NAND3 and tapered inverters into 0.5 pF | schematic |
 | seq | clk rst_n en -> pd mask ready | two-flop synchroniser, 8-cycle minimum sleep, 64-cycle wake count, gated counter clock | SystemVerilog, `rtl/seq.sv` |
 
