@@ -530,9 +530,16 @@ attempts 1 (note 8), 2 (the stability window of the first cut) and 3
     tt, ss 125 C, ff -40 C and ff 125 C (signoff sim, drawn core), but the
     fire_noise deck's first operating point at ss -40 C then failed, and
     ngspice's transient fallback was still running after 7.5 CPU-minutes;
-    not adopted, since the row would have had no value there. Open (pending
-    row): the hysteresis with an operating point that converges at every
-    corner.
+    not adopted, since the row would have had no value there. Attempt 2:
+    the same 2 mV, with the fire_noise deck's shunt from every node at
+    10 Gohm: the operating points at ss -40 C then converged (0 extra
+    pulses there), but in the whole CI run the photon at 251.3 ns at
+    ff 125 C gave a 0.4 ns pulse and fired again at once, on its leading
+    edge, where the hysteresis does not act yet; and the model's bench,
+    with the model's hysteresis set to match, stopped at ss 125 C under the
+    swapped-inputs fault, so that fault went uncaught. Reverted. Open
+    (pending row): the leading edge's own noise margin at ff 125 C, where
+    dV is smallest.
 
 ## Real-number model
 
