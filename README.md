@@ -151,6 +151,8 @@ While designing, one bench at one corner:
 `signoff sim signoff/yantor.toml jitter --corner tt` (add `--schematic` for
 the schematic rcg and tia). Other targets: `make layout` (the GDS in
 `build/layout/`), `make layout-plots` (the two PNGs in `doc/plots/`),
+`make datasheet` (`doc/datasheet.rst` and its plots in `doc/plots/`,
+generated from the last `signoff run` and two plot decks),
 `make crossings` (each block's shortest bench at the crossing corners:
 slow silicon cold at 1.98 V, fast silicon hot at 1.62 V, and the resistor
 and capacitor corners against the transistors'; record in
