@@ -383,6 +383,9 @@ def main():
     a = ap.parse_args()
     run, rn, pn = a.run, a.run_name, a.plots_name
     core = a.core or os.path.join(os.path.dirname(os.path.normpath(run)), "core")
+    if not os.path.exists(os.path.join(run, "spec", "values.csv")):
+        raise SystemExit(f"datasheet: no spec/values.csv in {run}: give the folder "
+                         "of a `signoff run signoff/yantor.toml`")
     pdir = os.path.join(a.out, "plots")
     os.makedirs(pdir, exist_ok=True)
 
