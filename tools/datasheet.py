@@ -202,7 +202,7 @@ def characteristics(run, data):
         else:
             met = "met" if not fails else "**not met** at " + ", ".join(fails)
         if len(got) == 1:
-            met += " (tt only)"
+            met += " (one figure)"
         rows.append([r["name"], r["about"], fmt(vmin), fmt(vtyp), fmt(vmax),
                      limit_of(r) + (" (stretch)" if r.get("stretch") else ""),
                      r.get("unit", ""), source_of(run, r), met])
@@ -419,7 +419,9 @@ def main():
         characteristics(run, data), [12, 34, 7, 7, 7, 12, 7, 9, 12],
         f"Each figure below is a row of the specification or one of the project's own "
         f"rows, from the {rn}. Typical is the tt corner; min and max are over the five "
-        f"corners (a row with one figure ran at tt only). A sigma row gives each "
+        f"corners (a row with one figure has one run: at tt, or for the logic none "
+        f"of the transistor corners: the flow times the kit's slow and fast Liberty "
+        f"corners itself). A sigma row gives each "
         f"corner's sigma over its samples; a row over samples without a statistic, "
         f"its worst sample. Source: extracted, the bench ran on the drawn and "
         f"extracted rcg and tia (bias, disc and drv as schematics); schematic, the "
