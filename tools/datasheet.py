@@ -23,6 +23,7 @@ import re
 import textwrap
 import tomllib
 
+from results_table import fmt as table_fmt  # tools/, beside this file
 import numpy as np
 import matplotlib
 
@@ -133,18 +134,8 @@ def wrdata(path):
 # ---- formatting ------------------------------------------------------------
 
 def fmt(x):
-    if x is None:
-        return "-"
-    if x == 0:
-        return "0"
-    a = abs(x)
-    if a >= 100:
-        return f"{x:.0f}"
-    if a >= 10:
-        return f"{x:.1f}"
-    if a >= 0.01:
-        return f"{x:.3g}"
-    return f"{x:.1e}"
+    """The README table's number format; '-' for no value."""
+    return "-" if x is None else table_fmt(x)
 
 
 def limit_of(r):
