@@ -49,9 +49,9 @@ cout  OUT 0 0.5p
 
 * Operating point: the channel harness's guesses on the bias core and VBN,
 * 1000 Newton iterations and 1 Tohm to ground (benches/lib/channel.sp):
-* without them Newton failed at ss -40 C once the VREP buffer moved into
-* the bias block, and ngspice's fallback landed in a false state (failure
-* notes, "Operating points, third pass")
+* without them Newton fails at ss and ff -40 C and ngspice's fallback
+* returns a point that has not settled (failure notes, "Start-up after an
+* interruption of VDD")
 .nodeset v(xbias.vn)=0.75 v(vbn)=0.74
 .option itl1=1000 rshunt=1e12
 

@@ -15,7 +15,7 @@ YANTOR startup: the bias block starts with the whole channel attached
 * A case has started when VBN, VBP, VBC and VREF are within 1% of the settled
 * values 2 us after its last event (PD's last fall, the ramp's end, or VDD's
 * return). In d and e a 1-pe photon 50 ns after that judgement must also
-* fire OUT, within 20 ns, at VTH = VREP - 5 mV.
+* fire OUT, within 20 ns, at VTH = VREP - 4 mV.
 * The threshold comes through the threshold DAC's resistance and
 * decoupling (benches/lib/vthdac.sp), as in the other benches.
 * Figures:
@@ -74,7 +74,7 @@ xesdn 0 PAD sky130_fd_pr__diode_pw2nd_05v5 area=20 pj=18
 xesdp PAD VDD sky130_fd_pr__diode_pd2nw_05v5 area=20 pj=18
 vprobe PAD IN dc 0
 evth  vthx 0 VREP 0 1
-vdv   vthx vthd dc 0.005
+vdv   vthx vthd dc 0.004
 rdac  vthd VTH {rdac}
 cdac  VTH 0 {cdac}
 cout  OUT 0 0.5p

@@ -57,7 +57,8 @@ sequencer to PD and MASK. One block a file in ``ip/``:
 ======  =========================================  =========================================
 block   ports                                      job
 ======  =========================================  =========================================
-bias    VDD VSS PD VBN VBP VBC VREF VREP           beta multiplier, start-up re-armed by PD,
+bias    VDD VSS PD VBN VBP VBC VREF VREP           beta multiplier, start-up re-armed
+                                                   whenever the core stops or PD pulses,
                                                    one-shot wake boosts; VREF 0.35 V;
                                                    VREP, the threshold's level (0.93 V)
 rcg     VDD VSS PD IN IOUT VBN VBP VBC VREF        M1, I_B sink, regulation amplifier,
@@ -92,9 +93,15 @@ current 1.7-2% low at READY at ss -40 C (failure notes, "Wake-up"). At
 50 uA the diode's 1/gm is about 2 k and the line settles with about
 0.15 us; VREF is 0.475 of an nfet diode's Vgs at the core's
 density (0.35 V), and VREP is made from a tap of its divider (section
-"VREP"). The start-up device injects
-into the core until a copy of the core current charges its gate node; every
-PD pulse discharges that node, so every start-up is armed (D8). One-shot
+"VREP"). The start-up device injects into the core while its gate node is
+low. That node is a current comparator: a copy of twice the core current
+pulls it up and a weak always-on sink (two 0.5/20 nfets in series, gates on
+VDD, 0.85-3.3 uA over the corners) pulls it down, so it is high only while
+the core runs (the copy wins by 3 to 12 times) and falls whenever the core
+carries no current: after a power-on, a PD pulse (which also discharges it
+at once, D8) or an interruption of VDD with PD low. With PD low the running
+state is the core's only DC state; the sink costs 1-3 uA while the core
+runs and nothing in power-down. One-shot
 boosts pull VBP and VBN towards their values after PD falls and switch off
 once a detector passes 0.7 of the final current. The core current is about
 PTAT at 0.8 power (3.4 uA at ss -40 C, 5.1 uA at ss 125 C, 7.9 uA at

@@ -72,9 +72,10 @@ otherwise.
    * - D8
      - a short power-down must re-arm the start-up
      - high
-     - start-up re-armed by every PD pulse; the sequencer holds PD 8 cycles
-     - startup (started); fault startup_gate_tied
-     - closed: started = 1 at every corner; the planted start-up fault fails the row (caught in CI)
+     - start-up re-armed by every PD pulse and whenever the core carries no
+       current; the sequencer holds PD 8 cycles
+     - startup (started, restarted); fault startup_gate_tied
+     - @D8@
    * - D9
      - MASK gating made false edges
      - medium
@@ -122,6 +123,13 @@ otherwise.
        after a pulse moves VOUT away from the threshold
      - fire_noise (rows fire_noise, fire_noise_missed)
      - open: 1 extra pulse in ten photons at ff 125 C with the bench's present noise realization, 0 elsewhere; 0 missed photons (pending)
+   * - VDD dip
+     - running channel's VDD interrupted, PD low: bias dead, READY high
+     - high
+     - start-up re-armed whenever the core stops (failure notes, "Start-up
+       after an interruption of VDD")
+     - startup (restarted, row startup_supply_dip)
+     - @VDDDIP@
    * - R1
      - the threshold reference does not survive mismatch (21.5 mV sigma)
      - high

@@ -27,16 +27,17 @@ rdac  vthd VTH {rdac}
 cdac  VTH 0 {cdac}
 cout  OUT 0 0.5p
 xdut  VDD VDDD 0 IN VTH VREP PD MASK OUT yantor
-* Operating point: the bias block's beta multiplier also has a zero-current
-* DC state. Initial guesses on its core node and VBN (held for ngspice's
-* first pass, then released), 1000 Newton iterations before ngspice's
-* fallbacks (itl1; default 100) and 1 Tohm from every node to ground
-* (rshunt: at most a few nA in all, against the uA that any row reads)
-* find the running state at every corner:
-* without them the operating point at ss -40 C failed on some netlists, and
-* ngspice's fallback landed in the zero state (failure notes, "Overload,
-* second pass"). No guess is given for IN or the regulation loop, so a
-* loop that cannot regulate finds no helped equilibrium. The start-up
-* itself is the startup bench's, which sets no guess.
+* Operating point: the bias has a single DC state with PD low (its start-up
+* re-arms whenever the core stops), but Newton from ngspice's own start
+* fails at ss and ff -40 C, and ngspice's transient fallback then returns a
+* point that has not settled (supply current 1.4% off, HIT off its rail;
+* failure notes, "Start-up after an interruption of VDD"). Initial guesses
+* on the bias core node and VBN (held for ngspice's first pass, then
+* released), 1000 Newton iterations before the fallbacks (itl1; default
+* 100) and 1 Tohm from every node to ground (rshunt: at most a few nA in
+* all, against the uA that any row reads) let Newton converge at every
+* corner. No guess is given for IN or the regulation loop, so a loop that
+* cannot regulate finds no helped equilibrium. The start-up itself is the
+* startup bench's, which sets no guess.
 .nodeset v(xdut.xbias.vn)=0.75 v(xdut.vbn)=0.74
 .option itl1=1000 rshunt=1e12

@@ -177,7 +177,7 @@ topology and the budgets: `doc/design.rst`.
 
 | block | ports | job | drawn |
 |---|---|---|---|
-| bias | VDD VSS PD VBN VBP VBC VREF VREP | beta multiplier (res_high_po), start-up re-armed by every PD pulse, one-shot wake boosts, VREF = 0.35 V, VREP = 0.90-0.93 V (a divider tap amplified 7/4 by a one-pole OTA) | schematic |
+| bias | VDD VSS PD VBN VBP VBC VREF VREP | beta multiplier (res_high_po), start-up re-armed by every PD pulse and whenever the core carries no current, one-shot wake boosts, VREF = 0.35 V, VREP = 0.90-0.93 V (a divider tap amplified 7/4 by a one-pole OTA) | schematic |
 | rcg | VDD VSS PD IN IOUT VBN VBP VBC VREF | M1 (nfet_01v8_lvt, 675 uA), I_B sink, symmetrical OTA (1.04 mA tail) with bleed sinks and C_G = 9.6 pF at M1's gate, class-AB sink, M1-gate clamp, local filters | drawn, 51,630 um2 |
 | tia | VDD VSS PD IIN VOUT VREP VBP VBC | low-voltage cascode PMOS mirror x 1/2, R_L = 2.1 k, high-pass (C_C 0.4 pF, R_C 21 k) to VOUT, returned to VREP | drawn, 6,992 um2 |
 | disc | VDD VSS PD INP INN VBN VBP HIT | low-Vt NMOS-pair preamplifier with cascodes and resistor loads, two gain stages, 1.5-2.2 mV of hysteresis after HIT rises | schematic |

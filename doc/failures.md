@@ -759,3 +759,64 @@ From the driver's helper's runs of this session (extracted core).
 113. **The first whole CI run of this issue failed two planted faults'
      patches:** rin_inputs_swapped no longer applied to the redrawn core
      and the scaled amplifier. Fix: the patch regenerated against both.
+
+## Start-up after an interruption of VDD
+
+From this session's `signoff sim ... startup` runs (drawn rcg and tia) and
+bias-only scratch decks at the five corners.
+
+114. **A VDD interruption with PD low left the channel dead with READY
+     high** at ss -40 C, 1.62 V: VDD to 0 V for 0.5 us or to 0.5 V for 2 us
+     (0.1 us edges), VDDD steady. 2 us after VDD returned the bias lines
+     were 481% and 285% off settled and a 1-pe photon gave no OUT edge (the
+     startup bench's new cases d and e, row startup_supply_dip; tt, ss
+     125 C and both ff corners recovered). Cause: the start-up's gate node
+     su was discharged only by PD. During the interruption it fell to
+     0.66 V through the sense device's drain junction and coupled back to
+     0.90 V when VDD returned, under the slow cold pfet's threshold, so the
+     start-up stayed off; with PD low the zero-current state was a DC state
+     of the bias (a bias-only transient from that state with su at VDD
+     stayed dead at every corner). The startup bench had ramped VDD only
+     from 0 V with every node at 0 V. Fix: su made a current comparator, a
+     sense copy of twice the core current (10/2) against an always-on sink
+     of two 0.5/20 nfets with gates on VDD (0.85-3.3 uA), so the start-up
+     re-arms whenever the core stops. Both cases restart at the five corners
+     and at the four resistor-and-capacitor crossings and the two supply
+     crossings of `make crossings`'s corners (startup bench alone); the same
+     bias-only transient restarts at every corner; the planted fault
+     startup_gate_tied still fails the startup row (ss -40 C and ff 125 C).
+115. **The first sink, 0.42/20, gave no operating point at ss**: the kit's
+     ss models for that bin read a false 3.2 mA at 125 C, 1.62 V and NaN at
+     Vds = 0. Fix: w = 0.5 (a sane bin, 1.7 uA at ss 125 C).
+116. **A single 0.42/20 sink against a one-unit (5/2) sense device pulled
+     su to 0.99 V at ff -40 C, 1.98 V** with the core running (the sink's
+     current rises with VDD and falls with I0's ratio to it). Fix: two
+     sink devices in series and a two-unit sense device: su 12-40 mV under
+     VDD at the five corners.
+117. **The dip cases' photon did not fire at ff 125 C, 1.62 V** (a supply
+     crossing) at VTH = VREP - 5 mV, although the bias had restarted
+     (lines within 0.0001%): the 1-pe pulse is smallest there. Fix: the
+     failing case's own VREP - 4 mV, which fires there and at the five
+     corners.
+118. **Without their operating-point settings the benches still lose
+     Newton at the cold corners**, though the bias's zero-current state is
+     gone. Each deck's `.control` replaced by one `op`, with and without
+     the guesses, 1000 iterations and 1 Tohm, at the five corners: with PD
+     low every deck lands in the running state, but at ss and ff -40 C
+     Newton, gmin and source stepping failed in the fire, rin, jitter,
+     overload, stab, fire_noise, holdoff and wake decks (in one or both),
+     and ngspice's transient fallback returned points that had not settled:
+     supply current 1.4% off at ss -40 C in the overload deck, HIT 10-22 mV
+     off its rail at ff -40 C in the overload and stab decks. The settings
+     stay (pending op-harness); they now guide Newton only, as no false
+     state is left for it to find.
+119. **wake_tcross at ss -40 C moved from 52.1 to 58.8 ps with the mend**
+     (`signoff sim ... wake --corner ss_cold`, the old and the new bias on
+     the same netlists). The bias lines at READY are no further from
+     settled (VREP 0.133 against 0.141 mV off, supply current 0.037
+     against 0.040%, the startup deck's PD release at ss -40 C); the
+     ideal-comparator shift is 11.2 against 11.3 ps. The change is in the
+     discriminator's and driver's delay at a few mV of overdrive, which the
+     wake deck's own comparison of step settings gives as settled to about
+     10 ps. The row was already missed there (pending wake_tcross); the
+     other corners read 3.3-20.7 ps.
