@@ -95,8 +95,9 @@ current 1.7-2% low at READY at ss -40 C (failure notes, "Wake-up"). At
 density (0.35 V), and VREP is made from a tap of its divider (section
 "VREP"). The start-up device injects into the core while its gate node is
 low. That node is a current comparator: a copy of twice the core current
-pulls it up and a weak always-on sink (two 0.5/20 nfets in series, gates on
-VDD, 0.85-3.3 uA over the corners) pulls it down, so it is high only while
+pulls it up and a weak sink (two 0.5/20 nfets in series, gates on the PD
+complement, so on whenever PD is low; 0.85-3.3 uA over the corners) pulls
+it down, so it is high only while
 the core runs (the copy wins by 3 to 12 times) and falls whenever the core
 carries no current: after a power-on, a PD pulse (which also discharges it
 at once, D8) or an interruption of VDD with PD low. With PD low the running

@@ -272,7 +272,11 @@ def fit_ac(f, z, h, det):
         return _cplx(np.concatenate(e))
 
     # the three alike poles first, then a fourth of its own from a few starts
-    ph, _ = levmar(lambda p: rh(list(p) + [1e-15], False), [k0 * 1.3, 7e-9, 5e-9, 1.2e-8, 2e-10])
+    ph0 = [k0 * 1.3, 7e-9, 5e-9, 1.2e-8, 2e-10]
+    ph, _ = levmar(lambda p: rh(list(p) + [1e-15], False), ph0)
+    # as for the Zin fit: a time constant driven to zero restarts from a tiny
+    # positive value (the swapped-inputs fault drove TAU_Z there at ff -40 C)
+    ph = [max(float(v), 1e-9 * float(v0)) for v, v0 in zip(ph, ph0)]
     best = None
     for t4 in (1e-11, 3e-11, 1e-10, 3e-10):
         for scale in (0.5, 0.8, 1.0):
@@ -384,8 +388,17 @@ def disc_delays(path, slope1, peak1):
         m = (t >= t0) & (t < t0 + SLOT)
         if m.sum() < 4:
             raise BenchError(f"{path}: no samples in the ramp from {t0:g} s")
-        tc = ym.crossing_time(t[m], inn[m] - inp[m], 0.0, "rising")
-        to = ym.crossing_time(t[m], out[m], half, "rising")
+        try:
+            tc = ym.crossing_time(t[m], inn[m] - inp[m], 0.0, "rising")
+            to = ym.crossing_time(t[m], out[m], half, "rising")
+        except ym.MeasError as exc:
+            if t0 != T_PULSE_LIKE:
+                raise
+            # the ramp shaped as the model's own 1-pe pulse: a front end too
+            # weak to make a pulse the discriminator can see (a planted fault
+            # can do this) has no crossing time to compare
+            raise NoFigure(f"the discriminator gave no OUT edge on a ramp shaped as the "
+                           f"model's 1-pe pulse ({peak1 * 1e3:.3g} mV deep): {exc}") from None
         res.append((slope, depth, to - tc, w))
     return res
 

@@ -778,8 +778,8 @@ bias-only scratch decks at the five corners.
      of the bias (a bias-only transient from that state with su at VDD
      stayed dead at every corner). The startup bench had ramped VDD only
      from 0 V with every node at 0 V. Fix: su made a current comparator, a
-     sense copy of twice the core current (10/2) against an always-on sink
-     of two 0.5/20 nfets with gates on VDD (0.85-3.3 uA), so the start-up
+     sense copy of twice the core current (10/2) against a sink of two
+     0.5/20 nfets, on while PD is low (0.85-3.3 uA), so the start-up
      re-arms whenever the core stops. Both cases restart at the five corners
      and at the four resistor-and-capacitor crossings and the two supply
      crossings of `make crossings`'s corners (startup bench alone); the same
@@ -810,13 +810,38 @@ bias-only scratch decks at the five corners.
      off its rail at ff -40 C in the overload and stab decks. The settings
      stay (pending op-harness); they now guide Newton only, as no false
      state is left for it to find.
-119. **wake_tcross at ss -40 C moved from 52.1 to 58.8 ps with the mend**
+119. **wake_tcross at ss -40 C moved from 52.1 to 58.8 ps with the mend** (68.2 ps once the sink moved to the PD complement, note 120)
      (`signoff sim ... wake --corner ss_cold`, the old and the new bias on
      the same netlists). The bias lines at READY are no further from
      settled (VREP 0.133 against 0.141 mV off, supply current 0.037
      against 0.040%, the startup deck's PD release at ss -40 C); the
-     ideal-comparator shift is 11.2 against 11.3 ps. The change is in the
-     discriminator's and driver's delay at a few mV of overdrive, which the
-     wake deck's own comparison of step settings gives as settled to about
-     10 ps. The row was already missed there (pending wake_tcross); the
-     other corners read 3.3-20.7 ps.
+     ideal-comparator shift is 11.2 against 11.3 ps (11.8 with the final
+     sink). The change is in the discriminator's and driver's delay at a
+     few mV of overdrive: at READY it reads 2.934, 2.938 and 2.942 ns on the
+     old bias, the first sink and the final one, and the settled photon's,
+     long before the power-down, 2.882, 2.880 and 2.873 ns, though the
+     settled channel differs only by the sink's few uA. The wake deck's own
+     comparison of step settings gives the shift as settled to about 10 ps.
+     The row was already missed there (pending wake_tcross); the other
+     corners read 3.3-20.7 ps with the first sink.
+120. **With the sink's gates on VDD, the first whole CI run lost the
+     operating point at ss -40 C** in the fire deck's second pass and the
+     overload deck (Newton, gmin and source stepping failed; the transient
+     fallback stopped, "timestep too small"), and CI took 142 CPU-minutes.
+     One `op` of the fire deck at that corner: with the old start-up,
+     dynamic gmin stepping converged (7 s); with the sink on VDD, gmin
+     stepping failed and source stepping converged (20 s); with the same
+     sink's gates on the PD complement, plain Newton converged (3 s), and
+     the whole fire deck ran in 25 s with no fallback. Fix: the gates on the
+     PD complement (the same node as VDD while PD is low). The fire, rin,
+     jitter, overload, offset, stab, holdoff, fire_noise, startup and trip
+     benches then ran at ss and ff -40 C with no operating-point failure.
+121. **The planted fault rin_inputs_swapped_model crashed the model bench
+     instead of failing model_rin** (that CI run): at ff -40 C the
+     transimpedance fit's first pass drove TAU_Z to zero and the second
+     refused a zero start, and at ss 125 C the ramp shaped as the model's
+     1-pe pulse (3.6 mV deep) gave no OUT edge, an error. Fix: the fit's
+     zero restarts from a tiny positive value, as the Zin fit's already
+     did, and a pulse-shaped ramp that does not fire is "no figure" (the
+     model_tcross row then fails as not measured) rather than an error; a
+     fixed ramp that does not fire is still an error.
