@@ -71,6 +71,9 @@ xmsc su vp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.2 
 * decks; on pdb they converge.)
 xmsk1 su pdb sk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmsk2 sk pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PD clamp of the sink's middle node, which both sink devices leave floating
+* in PD (held by leakage alone, it cost the pd bench 20 minutes at ss 125 C)
+xmskc sk PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * re-arm: su to VSS within a few ns of every PD pulse (200 ns is ample)
 xmsr su PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10-30 fF MOS capacitor on su: keeps xmsu on through a 10 ns VDD ramp

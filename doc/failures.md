@@ -845,3 +845,9 @@ bias-only scratch decks at the five corners.
      did, and a pulse-shaped ramp that does not fire is "no figure" (the
      model_tcross row then fails as not measured) rather than an error; a
      fixed ramp that does not fire is still an error.
+122. **The pd bench took 22 minutes at ss 125 C in that CI run** (60-110 s
+     at the other corners; the old bias's run 2 minutes): with PD high both
+     sink devices are off and the node between them was held by leakage
+     alone. Fix: a small PD clamp on that node (the block's other PD clamps
+     are alike); the pd bench's deck at ss 125 C then ran in 48 s, and
+     pd_current is unchanged (0.90-2.35 uA over the corners).
