@@ -94,14 +94,14 @@ current 1.7-2% low at READY at ss -40 C (failure notes, "Wake-up"). At
 0.15 us; VREF is 0.475 of an nfet diode's Vgs at the core's
 density (0.35 V), and VREP is made from a tap of its divider (section
 "VREP"). The start-up device injects into the core while its gate node is
-low. That node is a current comparator: a copy of twice the core current
-pulls it up and a weak sink (two 0.5/20 nfets in series, gates on the PD
-complement, so on whenever PD is low; 0.85-3.3 uA over the corners) pulls
-it down, so it is high only while
-the core runs (the copy wins by 3 to 12 times) and falls whenever the core
+low. That node is a current comparator: a copy of four times the core
+current pulls it up and a weak sink (one 0.5/20 nfet, gate on the PD
+complement, so on whenever PD is low; 1.7-6.7 uA over the corners) pulls it
+down, so it is high only while the core runs (the copy wins by 3 to 12
+times) and falls whenever the core
 carries no current: after a power-on, a PD pulse (which also discharges it
 at once, D8) or an interruption of VDD with PD low. With PD low the running
-state is the core's only DC state; the sink costs 1-3 uA while the core
+state is the core's only DC state; the sink costs 2-7 uA while the core
 runs and nothing in power-down. One-shot
 boosts pull VBP and VBN towards their values after PD falls and switch off
 once a detector passes 0.7 of the final current. The core current is about

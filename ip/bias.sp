@@ -11,12 +11,12 @@
 *         over the five corners (the diode's Vth falls as I0 rises)
 *   VBL   (gr + VREF)/2, a tap of the same divider; VREP = 1.75 VBL, buffered
 * Start-up: xmsu injects into VN while node su is low. su is a current
-* comparator: a copy of twice the core current (xmsc) pulls it up, a weak
-* sink (xmsk1-2, 0.9-3.3 uA over the corners, on while PD is low) pulls it down. While
-* the core runs (3.4-7.9 uA), xmsc wins by 3-12 times, su sits 12-40 mV under
-* VDD and xmsu is off; whenever the core carries no current (after a power-on,
-* a PD pulse or an interruption of VDD) the sink pulls su low and xmsu starts
-* the core again. With PD low the running state is the core's only state.
+* comparator: a copy of four times the core current (xmsc) pulls it up, a
+* weak sink (xmsk, 1.7-6.7 uA over the corners, on while PD is low) pulls it
+* down. While the core runs (3.4-7.9 uA), xmsc wins by 3-12 times, su sits
+* 12-40 mV under VDD and xmsu is off; whenever the core carries no current
+* (after a power-on, a PD pulse or an interruption of VDD) the sink pulls su
+* low and xmsu starts the core again. With PD low the running state is the core's only state.
 * Every PD pulse also pulls su to VSS at once (xmsr, D8).
 * Wake boost: after each PD release, VBP is pulled down and VBN up by a
 * one-shot switch path until a detector (a tenth of the line's diode, gate on the
@@ -26,7 +26,7 @@
 * Power-down (PD = 1): VBN, VREF to VSS; VBP, VBC to VDD; core VN to VSS,
 * VP to VDD; every VDD-VSS path has a standard-Vt device that is off.
 * Supply current at tt: about 0.39 mA (core 10 uA, VBN 50, VBP 50, VBC 20, VREF
-* 20, the VREP amplifier 250, the start-up's sink 2).
+* 20, the VREP amplifier 250, the start-up's sink 3).
 *
 * Ports: VDD VSS PD VBN VBP VBC VREF VREP (VREP, more than the plan's list:
 * the discriminator's rest level, buffered)
@@ -58,22 +58,18 @@ xmpd2 vp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xmsw sw PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up device: 12-40 uA into VN while su is low (a quick start at ss -40); off once su reaches VDD
 xmsu vn su sw VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sense: two units of xmp2 (6.8-15.8 uA available at the core's current), at
-* L = 2 so it tracks the core; su rises once the core passes 0.08-0.32 of I0
-xmsc su vp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=11.2 ps=21.2
-* weak sink, gates on pdb (VDD while PD is low, so it follows VDD through an
-* interruption): two 0.5/20 in series, 0.85 uA at ss 125 C to 3.3 uA at
-* ff -40 C; it discharges su's ~0.1 pF in well under 0.1 us when the core
-* stops. Static cost only while the core runs (through xmsc); none in PD.
-* (The 0.42/20 bin of the kit's ss models gives a false mA at 125 C and no
-* operating point at Vds = 0: hence w = 0.5. With the gates on VDD itself,
-* Newton and gmin stepping failed at ss -40 C in the fire and overload
-* decks; on pdb they converge.)
-xmsk1 su pdb sk VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmsk2 sk pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* PD clamp of the sink's middle node, which both sink devices leave floating
-* in PD (held by leakage alone, it cost the pd bench 20 minutes at ss 125 C)
-xmskc sk PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sense: four units of xmp2 (13.6-31.6 uA available at the core's current),
+* at L = 2 so it tracks the core; su rises once the core passes 0.08-0.32 of I0
+xmsc su vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=3.63 pd=21.2 ps=26.5
+* weak sink, gate on pdb (VDD while PD is low, so it follows VDD through an
+* interruption): one 0.5/20, 1.7 uA at ss 125 C to 6.7 uA at ff -40 C, 1.98 V;
+* it discharges su's ~0.1 pF in well under 0.1 us when the core stops.
+* Static cost only while the core runs (through xmsc); none in PD. (The
+* 0.42/20 bin of the kit's ss models gives a false mA at 125 C and no
+* operating point at Vds = 0: hence w = 0.5. With the gate on VDD, Newton
+* failed at ss -40 C in the fire and overload decks; two devices in series
+* left a node floating in PD, which slowed the pd bench twentyfold.)
+xmsk su pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * re-arm: su to VSS within a few ns of every PD pulse (200 ns is ample)
 xmsr su PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10-30 fF MOS capacitor on su: keeps xmsu on through a 10 ns VDD ramp

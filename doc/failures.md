@@ -778,8 +778,8 @@ bias-only scratch decks at the five corners.
      of the bias (a bias-only transient from that state with su at VDD
      stayed dead at every corner). The startup bench had ramped VDD only
      from 0 V with every node at 0 V. Fix: su made a current comparator, a
-     sense copy of twice the core current (10/2) against a sink of two
-     0.5/20 nfets, on while PD is low (0.85-3.3 uA), so the start-up
+     sense copy of four times the core current (20/2) against a single
+     0.5/20 nfet sink, on while PD is low (1.7-6.7 uA), so the start-up
      re-arms whenever the core stops. Both cases restart at the five corners
      and at the four resistor-and-capacitor crossings and the two supply
      crossings of `make crossings`'s corners (startup bench alone); the same
@@ -851,3 +851,14 @@ bias-only scratch decks at the five corners.
      alone. Fix: a small PD clamp on that node (the block's other PD clamps
      are alike); the pd bench's deck at ss 125 C then ran in 48 s, and
      pd_current is unchanged (0.90-2.35 uA over the corners).
+123. **The PD clamp of note 122 moved other benches' numerics** (CI run of
+     ce42d13): the jitter deck at tt stopped at the photon's edge
+     ("timestep too small"), fire_noise at ss -40 C ran past its time-out,
+     and the added device shifted every later mismatch draw, so trip_drift
+     read another set of seeds (0.70 mV, 14 of 150 over 0.5 mV). Fix: no
+     middle node at all, a single 0.5/20 sink on the PD complement against
+     a four-unit sense device (the same 3-12 times margin and the same
+     0.08-0.32 I0 threshold); the jitter deck at tt, fire_noise at ss
+     -40 C, fire and overload at ss -40 C and the pd bench at the five
+     corners then ran without a stop, the startup rows hold at the five and
+     the crossing corners, and startup_gate_tied is caught.
