@@ -392,13 +392,14 @@ def disc_delays(path, slope1, peak1):
             tc = ym.crossing_time(t[m], inn[m] - inp[m], 0.0, "rising")
             to = ym.crossing_time(t[m], out[m], half, "rising")
         except ym.MeasError as exc:
-            if t0 != T_PULSE_LIKE:
-                raise
-            # the ramp shaped as the model's own 1-pe pulse: a front end too
-            # weak to make a pulse the discriminator can see (a planted fault
-            # can do this) has no crossing time to compare
-            raise NoFigure(f"the discriminator gave no OUT edge on a ramp shaped as the "
-                           f"model's 1-pe pulse ({peak1 * 1e3:.3g} mV deep): {exc}") from None
+            # the ramps rest dV above the threshold, dV taken from the model's
+            # 1-pe pulse: a front end too weak to make a pulse (a planted fault
+            # can do this) sets a dV under the discriminator's hysteresis, so
+            # HIT stays high after the first ramp (the swapped-inputs fault at
+            # ss 125 C: dV 1.83 mV) and later ramps have no edge to time;
+            # model_tcross then has no value and fails as not measured
+            raise NoFigure(f"the discriminator gave no OUT edge on the ramp at {t0 * 1e9:.0f} ns "
+                           f"(the model's pulse {peak1 * 1e3:.3g} mV deep): {exc}") from None
         res.append((slope, depth, to - tc, w))
     return res
 

@@ -862,3 +862,16 @@ bias-only scratch decks at the five corners.
      -40 C, fire and overload at ss -40 C and the pd bench at the five
      corners then ran without a stop, the startup rows hold at the five and
      the crossing corners, and startup_gate_tied is caught.
+124. **fire_noise ran past its 10-minute time-out** at three corners in the
+     CI run of 0301a75 (the two that finished took 9.3-9.8 minutes), and so
+     did the bench at tt with the bias before the start-up's mend and with
+     it, side by side beside five other runs. The bench had sat near its
+     time-out before (7.3-9.4 minutes in the CI run of deb1aba). Fix: its
+     time-out at 40 minutes, as the wake bench's, so that a machine of two
+     cores has room; its CPU time stays in the pending ci-time row.
+125. **The swapped-inputs fault still stopped the model bench at ss
+     125 C** in the same run: the discriminator's first ramp fired, and at
+     the fault's dV of 1.83 mV, under the hysteresis, HIT stayed high, so
+     the second ramp had no OUT edge. Fix: any ramp without an edge is "no
+     figure" (model_tcross then fails as not measured); under the fault
+     model_rin reads 2.0-275 ohm over the five corners, two over its limit.
