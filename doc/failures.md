@@ -875,3 +875,12 @@ bias-only scratch decks at the five corners.
      the second ramp had no OUT edge. Fix: any ramp without an edge is "no
      figure" (model_tcross then fails as not measured); under the fault
      model_rin reads 2.0-275 ohm over the five corners, two over its limit.
+126. **trip_drift is met in the CI run of 40f928e (0.45 mV at worst, every
+     one of the 30 seeds at the five corners) where it was missed before
+     (0.57-0.62 mV at ss -40 C).** Nothing in the discriminator changed: the
+     start-up's sink added a device to the bias, and ngspice's fixed seeds
+     then give every later device another mismatch draw, so the row read
+     another set of 30 samples (with the PD clamp of note 122, one more
+     device, it read 0.70 mV). Design review R15's own fix, the
+     preamplifier's loads drawn wider, is still not done; the row's margin
+     is a matter of the draw.
